@@ -1,0 +1,289 @@
+# Magic drawing procedures shared by every cell generator.
+#
+# A generator calls draw::begin, places devices with draw::fet, wires them
+# with draw::rect and the contact procedures, names its pins with draw::pin
+# and ends with draw::finish.  Coordinates are in um from the cell's lower
+# left corner.  Row geometry (rails, wells, implants, marker) comes from the
+# template table alone.
+
+namespace eval draw {
+    variable T
+    variable cell
+    variable width
+    variable kind
+    variable serial 0
+    variable lambda 1.0
+}
+
+# Magic's internal units per um, read back from the box, because Magic
+# rescales its internal grid when a generator or a finer value needs it.
+proc draw::scale {} {
+    box values 0um 0um 1um 1um
+    return [lindex [box values] 2]
+}
+
+proc draw::box_um {x1 y1 x2 y2} {
+    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format "%.4fum" $v}]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "draw: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Start a cell of the given width in sites.  Kind is logic, tap or fill.
+proc draw::begin {name sites cell_kind} {
+    variable T
+    variable cell $name
+    variable width [expr {$sites * [dict get $T site_width]}]
+    variable kind $cell_kind
+    variable serial 0
+
+    load $name -silent
+    select top cell
+    erase
+
+    rails
+}
+
+# Met1 rails centred on the top and bottom edges, li1 under them, mcon between.
+proc draw::rails {} {
+    variable T
+    variable width
+    set height [dict get $T height]
+    set half [expr {[dict get $T rail_width] / 2.0}]
+    set li_half [dict get $T li_rail_half]
+    foreach y [list 0.0 $height] {
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        rect locali 0 [expr {$y - $li_half}] $width [expr {$y + $li_half}]
+        set pitch [dict get $T mcon_pitch]
+        for {set x [dict get $T li_tracks_offset]} {$x < $width} {set x [expr {$x + $pitch}]} {
+            rect mcon [expr {$x - $li_half}] [expr {$y - $li_half}] \
+                [expr {$x + $li_half}] [expr {$y + $li_half}]
+        }
+    }
+}
+
+# N-well over the upper half and past the top edge, p-well marker below.
+# The pfet generator draws a well of its own, which is erased first.
+proc draw::wells {} {
+    variable T
+    variable width
+    set height [dict get $T height]
+    box_um -$height -$height [expr {$width + $height}] [expr {2.0 * $height}]
+    erase nwell
+    erase pwell
+    set overhang [dict get $T nwell_overhang]
+    rect nwell -$overhang [dict get $T nwell_bottom] [expr {$width + $overhang}] [dict get $T nwell_top]
+    rect pwell 0 0 $width [dict get $T nwell_bottom]
+}
+
+# Implant bands (or TAP's boxes), hvtp and the standard-cell marker as
+# Magic mask hints, and the abutment box.
+proc draw::markers {} {
+    variable T
+    variable width
+    variable kind
+    set height [dict get $T height]
+    set implants [dict get $T implants]
+    set overhang [dict get $implants overhang]
+    set bottom [expr {-$overhang}]
+    set top [expr {$height + $overhang}]
+    box_property FIXED_BBOX [internal 0 0 $width $height]
+    if {$kind eq "tap"} {
+        lassign [dict get $implants ptap_box] p1 p2
+        lassign [dict get $implants ntap_box] n1 n2
+        box_property MASKHINTS_NSDM [concat [internal 0 $bottom $width $p1] [internal 0 $n1 $width $n2]]
+        box_property MASKHINTS_PSDM [concat [internal 0 $p1 $width $p2] [internal 0 $n2 $width $top]]
+    } else {
+        box_property MASKHINTS_NSDM [internal 0 $bottom $width [dict get $implants nsdm_top]]
+        box_property MASKHINTS_PSDM [internal 0 [dict get $implants psdm_bottom] $width $top]
+    }
+    box_property MASKHINTS_HVTP [internal 0 [dict get $T midline] $width $height]
+    box_property MASKHINTS_STDCELL [internal 0 0 $width $height]
+}
+
+# One transistor from Magic's sky130 generator, centred at (x, y).
+# Contacts are trimmed to the height given, so that their li1 keeps
+# its spacing to the li1 rails.  The instance is flattened into the cell.
+proc draw::fet {device w x y contact_height} {
+    variable T
+    variable serial
+    set rules $template::rules
+    set full [expr {$w - 2.0 * [template::value $rules licon_diff_end]}]
+    set cover [expr {min(100.0, 100.0 * $contact_height / $full)}]
+    set name "fet[incr serial]"
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$device $name \
+        w $w l [dict get $T gate_length] nf 1 m 1 guard 0 topc 0 botc 0 \
+        full_metal 0 viasrc 0 viadrn 0 viagate 0 diffcov $cover
+    set scale [scale]
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0 / $scale}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0 / $scale}]
+    move e [format "%.4fum" $dx]
+    move n [format "%.4fum" $dy]
+    select cell $name
+    flatten -doinplace
+    select clear
+    return $name
+}
+
+# Distance from a gate centre to its source and drain contact centres,
+# and to the diffusion end, as Magic's generator draws them.
+proc draw::contact_offset {} {
+    variable T
+    return [expr {[dict get $T gate_length] / 2.0 + [dict get $sky130::ruleset gate_to_diffcont]}]
+}
+proc draw::diff_offset {} {
+    variable T
+    return [expr {[dict get $T gate_length] / 2.0 + [dict get $sky130::ruleset diff_extension]}]
+}
+
+# Tallest contact whose li1 keeps its spacing to the li1 rail, for a device
+# centred at y in the lower (n) or upper (p) half.
+proc draw::contact_height {half y} {
+    variable T
+    set reach [expr {[dict get $T li_rail_limit] + [template::value $template::rules li_licon_end]}]
+    if {$half eq "n"} {
+        return [expr {2.0 * ($y - $reach)}]
+    }
+    return [expr {2.0 * ([dict get $T height] - $reach - $y)}]
+}
+
+# X of li1 track k.
+proc draw::track {k} {
+    variable T
+    return [expr {[dict get $T li_tracks_offset] + $k * [dict get $T site_width]}]
+}
+
+# Poly contact centred at (x, y) with its poly pad, taller than wide.
+proc draw::poly_contact {x y} {
+    set rules $template::rules
+    set half [expr {[template::value $rules licon_size] / 2.0}]
+    set end [template::value $rules polycon_poly_end]
+    set side 0.05
+    rect poly [expr {$x - $half - $side}] [expr {$y - $half - $end}] \
+        [expr {$x + $half + $side}] [expr {$y + $half + $end}]
+    rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A tap diffusion centred on x with its contact and li1 to the nearer rail.
+# Type is psd (ptap on VGND) or nsd (ntap on VPWR).
+proc draw::tap {type x} {
+    variable T
+    set rules $template::rules
+    set licon [template::value $rules licon_size]
+    set half [expr {$licon / 2.0}]
+    set end [template::value $rules tap_licon_end]
+    set li_end [template::value $rules li_licon_end]
+    set height [dict get $T height]
+    set left [dict get $T cell_diff_gap]
+    set right [expr {$draw::width - $left}]
+    set tall [expr {$licon + 2.0 * $end}]
+    if {$type eq "psd"} {
+        set y1 [lindex [dict get $T implants ptap] 0]
+        set contact psc
+        set li_y1 0.0
+        set li_y2 [expr {$y1 + $end + $licon + $li_end}]
+    } else {
+        set y1 [lindex [dict get $T implants ntap] 0]
+        set contact nsc
+        set li_y1 [expr {$y1 + $end - $li_end}]
+        set li_y2 $height
+    }
+    set y2 [expr {$y1 + $tall}]
+    rect $type $left $y1 $right $y2
+    rect $contact [expr {$x - $half}] [expr {$y1 + $end}] [expr {$x + $half}] [expr {$y1 + $end + $licon}]
+    rect locali [expr {$x - $half}] $li_y1 [expr {$x + $half}] $li_y2
+}
+
+# A port label on li1 or metal1 over the given rectangle.
+proc draw::pin {name layer x1 y1 x2 y2 direction use} {
+    box_um $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    port class $direction
+    port use $use
+}
+
+# Body pins: VPB on the n-well, VNB on the p-well.
+proc draw::body_pins {} {
+    variable T
+    variable width
+    set mid [dict get $T nwell_bottom]
+    set height [dict get $T height]
+    pin VPB nwell 0 $mid $width $height inout power
+    pin VNB pwell 0 0 $width $mid inout ground
+}
+
+# Rail pins over the whole rail.
+proc draw::rail_pins {} {
+    variable T
+    variable width
+    set height [dict get $T height]
+    set half [expr {[dict get $T rail_width] / 2.0}]
+    pin VGND metal1 0 [expr {-$half}] $width $half inout ground
+    pin VPWR metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power
+}
+
+# Set a property that holds coordinates.  Magic reads such values in lambda
+# and keeps them in internal units.  The factor is read back from
+# FIXED_BBOX, which is set first, because mask hints read back empty.
+proc draw::box_property {name values} {
+    variable lambda
+    if {$name eq "FIXED_BBOX"} {
+        property $name $values
+        set lambda [expr {[lindex [property $name] 2] / double([lindex $values 2])}]
+    }
+    property $name [lmap v $values {expr {round($v / $lambda)}}]
+    if {$name eq "FIXED_BBOX" && [property $name] ne $values} {
+        error "draw: $name is [property $name], not $values"
+    }
+}
+
+# Internal coordinates of a rectangle given in um.
+proc draw::internal {x1 y1 x2 y2} {
+    set scale [scale]
+    return [lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * $scale)}}]
+}
+
+# Draw the wells and body pins, order the ports as the cell table lists
+# them, then write the views.
+proc draw::finish {ports mag_dir gds_dir lef_dir} {
+    variable cell
+    wells
+    if {"VPB" in $ports} {
+        body_pins
+    }
+    set index 1
+    foreach port $ports {
+        port $port index $index
+        incr index
+    }
+    select top cell
+    markers
+    property LEFclass CORE
+    property LEFsite [dict get $draw::T site_name]
+    property LEFsymmetry "X Y"
+    # Saving under a path renames the cell in Magic, so save from its folder.
+    set here [pwd]
+    cd $mag_dir
+    save $cell
+    cd $here
+    gds write [file normalize $gds_dir]/$cell.gds
+    set lef [file normalize $lef_dir]/$cell.lef
+    lef write $lef
+
+    # Name the generator in the LEF's first line.
+    set in [open $lef]
+    set text [read $in]
+    close $in
+    set out [open $lef w]
+    puts -nonewline $out "# Generated by layout/build.tcl (Magic lef write) from cells/$cell/$cell.tcl; do not edit.\n$text"
+    close $out
+}
