@@ -207,7 +207,7 @@ proc template::column_types {rules choices vertical} {
     set poly_end [value $rules polycon_poly_end]
     set diff_end [value $rules licon_diff_end]
     set span [expr {[dict get $vertical pdiff_top] - [dict get $vertical ndiff_bottom]}]
-    set nfet_min [value $rules fet_min_width]
+    set fet_min [value $rules fet_min_width]
     set pfet_cap [expr {[dict get $vertical pdiff_top] - [dict get $vertical pdiff_bottom]}]
 
     # Contacted gate pitch: one gate and one shared diffusion contact.
@@ -230,10 +230,10 @@ proc template::column_types {rules choices vertical} {
                                       split $shared_channel $break \
                                       crossed $crossed_channel 0.0] {
         set total [expr {$span - $channel}]
-        set pfet [expr {min($pfet_cap, $total - $nfet_min)}]
+        set pfet [expr {min($pfet_cap, $total - $fet_min)}]
         set nfet [expr {min([dict get $vertical nfet_max], $total - $pfet)}]
-        if {$nfet < $nfet_min - 1e-9} {
-            error "template: column type $type leaves no room for a $nfet_min um nfet"
+        if {$nfet < $fet_min - 1e-9 || $pfet < $fet_min - 1e-9} {
+            error "template: column type $type leaves no room for two $fet_min um devices"
         }
         set width [expr {($pitch + $extra) / $site}]
         dict set result $type [dict create \

@@ -1,0 +1,146 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work. This table holds each finding
+(DR1 to DR10), the fix taken into the design, and the test or run that
+covers it. Where the covering part is not built yet, the row names the part
+and its row in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Diffusion 0.135 um from the row edge puts gate poly 0.01 um from a
+       flipped row's gate (poly.2).
+     - Diffusion starts 0.235 um from each edge. Finger limits 0.54 um nfet
+       with a mid-row contact, 0.615 um without, 0.77 um pfet (see
+       ``doc/template.rst``).
+     - ``tests/template.test`` (diffusion-edge, finger-limits); sign-off
+       ``abutment`` and ``drc``. The routed block's ``drc`` waits for the
+       block flow (``atpex7t:routed``).
+   * - DR2
+     - high
+     - hvtp grown round each gate ends 0.11 um from a flipped row's hvtp
+       (hvtp.2).
+     - hvtp covers the whole upper half of every cell, TAP included.
+     - sign-off ``abutment``.
+   * - DR3
+     - medium
+     - Split and crossed gate columns do not fit the 0.595 um channel.
+     - Column-type table with channel, device limits and width in sites;
+       the split column's second contact sits beside a broken diffusion.
+     - ``tests/template.test`` (column-shared, column-split,
+       column-crossed, column-no-room). Sign-off ``drc`` of TGMUX2_1 and
+       TGSUM3_1 waits for the cells (``cell:TGMUX2_1``,
+       ``cell:TGSUM3_1``).
+   * - DR4
+     - medium
+     - A 0.60 um rail blocks vias on the second track; a rail under 0.26 um
+       gets no PDN via1.
+     - Rail window 0.26 to 0.48 um derived in the template, rail 0.40 um.
+     - ``tests/template.test`` (rail-width-below at 0.255 um,
+       rail-width-above at 0.485 um, rail-chosen-outside); the routed
+       block waits for the block flow (``atpex7t:routed``).
+   * - DR5
+     - high
+     - Static currents of 11 to 12 pA were ngspice's default gmin, not
+       leakage.
+     - One gmin for every simulation, set in ``[spice] options``; the
+       static-current limit is a ratio to INV_1's leakage.
+     - The characteriser and the static-current bench, not built yet
+       (``atpex7t:liberty``, ``study:static_current``,
+       ``fault:ptnand2_no_restorer``).
+   * - DR6
+     - high
+     - The kit's sf section is fast n, slow p, so checks at ss and sf never
+       test a pull-down against a strong pfet.
+     - fs (slow n, fast p as measured) is the third CI corner in the
+       locked limits.
+     - Sign-off ``lock``; ``logic`` and the ratioed spec rows at fs wait
+       for the characteriser and the cells (``atpex7t:logic``,
+       ``atpex7t:spec:restorer_pull``).
+   * - DR7
+     - high
+     - A correct inverter's delay falls with input slew at light load, so
+       a monotonic check along slew rejects it.
+     - Tables must grow with load only; reversals along slew are reported.
+     - The characteriser's tests, not built yet (``atpex7t:liberty``).
+   * - DR8
+     - high
+     - Subtracting CV squared on every edge gives a negative fall energy.
+     - CV squared is subtracted on rising-output edges only.
+     - The characteriser and sign-off ``arcs``, not built yet
+       (``atpex7t:arcs``).
+   * - DR9
+     - medium
+     - One circuit holding every cell makes each transient solve about 80
+       devices.
+     - One session per corner, each cell sourced, characterised and
+       removed in turn.
+     - The characteriser's step times in the CI log, not built yet
+       (``atpex7t:liberty``).
+   * - DR10
+     - medium
+     - A sign-off bench can neither alter an extracted inner device nor
+       connect to an inner net, and a voided run counts as no catch.
+     - Width sweeps are own scripts on a copy of the extracted netlist;
+       benches list expected failing measures under ``may_fail``.
+     - The study scripts and the DCVSL fault, not built yet
+       (``study:restorer_range``, ``study:dcvsl_load``,
+       ``fault:dcvsl_wide_load``).
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each held for the plan as
+written. None of the parts it concerns is built yet, so each is recorded
+here as a rule for that part and stands under the part's pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Pending under
+   * - 1
+     - The restorer row holds B low from an ideal source. In a block the
+       driver's pull-down is in series with the pass nfet, and a weak
+       driver may leave x above VDD/2, so Y never rises.
+     - The restorer bench drives B from the extracted library output with
+       the weakest pull-down, at every CI corner, and adds a transient in
+       which B falls and Y must rise.
+     - ``atpex7t:spec:restorer_pull``, ``study:restorer_range``,
+       ``study:pass_input_driver``
+   * - 2
+     - DCVSLSUM's outputs are its cross-coupled nodes, so the delay of one
+       output depends on the load of the other, which its tables cannot
+       show.
+     - DCVSLSUM_1 drives S and S_N through an output inverter each, so
+       each output's delay follows its own load.
+     - ``cell:DCVSLSUM_1``
+   * - 3
+     - A Verilog model of DCVSLSUM that ignores A_N, B_N and C_N lets a
+       block that ties A_N to A pass every simulation.
+     - DCVSLSUM_1's Verilog drives S and S_N to X whenever an input pair
+       is not complementary, and a test miswires one pair.
+     - ``cell:DCVSLSUM_1``, ``atpex7t:logic``
+   * - 4
+     - Select-to-output arcs are characterised with ideal data drivers, so
+       the driver's resistance in series with the transmission gate is
+       missing from every carry stage.
+     - The driver study also switches each gate input while INV_1 holds
+       the pass inputs, under the same bound, and a pass input that
+       exceeds it gets a buffer.
+     - ``study:pass_input_driver``

@@ -1,0 +1,150 @@
+The atpex7t row template
+========================
+
+The template fixes the geometry that every atpex7t cell shares, so that any
+two cells abut in any order and flip and the router reaches every pin. It
+lives in ``tech/template.tcl`` as two Tcl tables. ``rules`` holds the kit
+values it uses, each with the rule or tech LEF entry it comes from, and
+``choices`` holds our design choices. ``template::derive`` computes every
+other number and stops with an error naming the entry when a value is
+missing, not a number, or outside its window. The generators, the site LEF
+writer (``scripts/site_lef.tcl``) and the block flow read the derived table
+and type none of its numbers again. ``tests/template.test`` recomputes each
+derived number.
+
+Row and site
+------------
+
+The row is seven met1 tracks of 0.34 um, 2.38 um high. The site
+``atpex7t`` is one li1 pitch wide, 0.46 um, with SYMMETRY Y so that
+alternate rows flip and share their rails. Met1 tracks lie at
+y = 0.17 + 0.34 j. The first and last lie under the rails, which leaves five
+tracks (0.51 to 1.87 um) for routing and pin access.
+
+Rails
+-----
+
+Each rail is met1 centred on its edge, with li1 0.17 um high under it and an
+mcon on every li1 track.
+
+The rail width has a window. Its lower end is the PDN's via1 on each
+followpin, a 0.15 um cut (via.1a) with 0.055 um of met1 on both sides
+(via.4a). Its upper end keeps an M1M2_PR via on the second track legal
+against the rail (m1.2). By hand::
+
+    lower = 0.15 + 2 x 0.055                  = 0.26 um
+    upper = 2 x (0.51 - 0.26 / 2 - 0.14)      = 0.48 um
+
+We chose 0.40 um. At that width the rotated M1M2_PR_R pad (0.32 um high)
+also fits on the second track, 0.15 um from the rail, so the router may use
+any of the kit's via orientations there. The rail carries
+0.40 x 2.8 = 1.12 mA at the tech LEF's met1 current density, against a
+budget of 0.5 mA for the average current of one rail segment between two
+straps. The block flow keeps its strap pitch short enough for that budget.
+
+Tap pitch
+---------
+
+Logic cells have no taps. The kit asks for every diffusion to lie within
+15 um of a tap contact (LU.2 and LU.3). TAP cells are placed in every row,
+staggered by one pitch between neighbouring rows, so that a row's own taps
+are two pitches apart. In the first and last rows only the row's own taps
+serve, and there the farthest diffusion lies one pitch from a TAP's centre.
+We keep that point within 15 um of the TAP's far edge, so the pitch is the
+distance less the TAP's half width, rounded down to whole sites. By hand::
+
+    pitch = floor((15 - 0.46 / 2) / 0.46) sites = floor(32.1) = 32 sites
+          = 32 x 0.46 = 14.72 um
+
+A pitch of 33 sites (15.18 um) is rejected. Magic's full rule deck checks
+the same distance on the routed block.
+
+Vertical budget
+---------------
+
+Gate poly overhangs its diffusion by 0.13 um (poly.8), and a flipped row
+mirrors a gate across the shared rail, so poly stops 0.105 um from the edge
+(half of poly.2). Diffusion therefore starts 0.235 um from each edge.
+
+N diffusion stays 0.34 um from the n-well (difftap.9), so its top is at most
+0.85 um. P diffusion needs 0.18 um of n-well (difftap.8), so its bottom is
+at least 1.37 um. A poly contact in the mid-row channel needs 0.19 um to N
+diffusion (licon.14) and 0.11 um to psdm (licon.9). The psdm edge lies
+0.125 um below the P diffusion (psd.5a) and on the 0.01 um grid on which
+Magic holds mask hints, which puts it at 1.25 um and the P diffusion bottom
+at 1.375 um. The channel is 0.19 + 0.17 + 0.11 + 0.125 = 0.595 um, and N
+diffusion ends at 0.78 um. The plan put the implant edge at the midline,
+but licon.9 applies to the drawn psdm, so a midline edge would cost 0.06 um
+of nfet. The finger limits are:
+
+============================  =========
+Device                        Limit
+============================  =========
+nfet, contact in the channel  0.545 um
+nfet, no contact there        0.615 um
+pfet                          0.77 um
+============================  =========
+
+Magic's device generator centres a device on its box, so device widths are
+rounded down to 0.01 um (0.54 um nfet).
+
+A contact's li1 must stay 0.17 um from the li1 rail, so li1 keeps
+0.255 um from each edge. The generators trim each diffusion contact to the
+height that allows this.
+
+Column types
+------------
+
+A column's gate contact sits in the channel. Three idioms are estimated
+before a cell is drawn. The contacted gate pitch is one gate and one shared
+diffusion contact, 0.15 + 2 x 0.055 + 0.17 = 0.43 um.
+
+=======  ===============================================  =======  ========  ========  =====
+Type     Channel                                           Channel  nfet max  pfet max  Sites
+=======  ===============================================  =======  ========  ========  =====
+shared   one contact                                       0.595    0.54      0.77      0.9
+split    one contact, the second beside a broken diffusion 0.595    0.54      0.77      2.4
+crossed  a contact and the other gate's poly jog           0.875    0.42      0.61      0.9
+=======  ===============================================  =======  ========  ========  =====
+
+The split column's diffusion break holds the second contact 0.19 um from
+diffusion on both sides, with 0.06 um of diffusion past each contact
+(2 x 0.19 + 0.17 + 2 x 0.06 = 0.67 um). The crossed channel is the contact
+(0.19 + 0.17 + 0.08 of poly) followed by a poly jog (0.21 + 0.15 + 0.075).
+Its limits keep a 0.42 um nfet and give the rest to the pfet. These are
+estimates until TGMUX2_1 and TGSUM3_1 are drawn.
+
+Wells, implants and marker
+--------------------------
+
+The n-well covers the upper half from the midline and overhangs the top and
+side edges by 0.045 um. A TAP's ntap and a logic cell's P diffusion keep
+only half the diffusion spacing (0.135 um) to a side edge, and the overhang
+gives them their 0.18 um of well even in a lone cell. Flipped rows share
+their wells.
+
+Logic cells and FILL_1 carry nsdm from 0.19 um below the bottom edge to
+0.91 um and psdm from 1.25 um to 0.19 um above the top edge. The overhang
+makes a strip half an implant width inside the edge a whole width, even in
+a lone row. TAP carries nsdm along the bottom edge up to 0.19 um, a psdm
+box (0.19 to 0.87 um) round its ptap, an nsdm box (1.29 to 2.19 um) round
+its ntap and psdm along the top edge. Each box keeps one implant spacing
+(0.38 um) from the logic cells' bands of the same implant, so no implant
+meets another only at a corner, whatever cells sit diagonally. hvtp covers
+the whole upper half of every cell, TAP included, because hvtp grown round
+each gate would end too close to a flipped row's hvtp (hvtp.2).
+areaid.standardc (81/4) covers every cell.
+
+Poly contacts keep 0.235 um from a side edge, so that the 0.1 um of npc that
+Magic grows round them stays half the npc spacing (npc.2) from the edge.
+
+Pins
+----
+
+Signal pins are li1. Each holds at least two access points, where an li1
+track (x = 0.23 + 0.46 k) crosses a met1 track between the rails with room
+for a whole L1M1 via landing. ``scripts/pin_access.tcl`` counts them in the
+LEF, and ``tests/pins.test`` runs it on the committed LEF. Supply pins are
+VPWR and VGND on the rails. Logic cells and FILL_1 also have the body pins
+VPB (n-well) and VNB (p-well). TAP ties its wells to the rails and has the
+rail pins only.

@@ -1,0 +1,46 @@
+# atpex7t
+
+atpex7t is a standard-cell library for SKY130 on a 2.38 um row of seven met1
+tracks. Its cells are pass-transistor, transmission-gate and DCVSL circuits
+with the plain cells a block needs around them, for shuttle teams who place
+arithmetic slices with OpenROAD.
+
+Each cell is a hand-written CDL schematic (`cells/CELL/CELL.cdl`) and a Magic
+Tcl generator (`cells/CELL/CELL.tcl`). The generators place Magic's own
+SKY130 device generators and draw the row from one template
+(`tech/template.tcl`, explained in `doc/template.rst`). The LEF abstracts in
+`lef/` are generated and committed.
+
+## Cells
+
+| Cell | Function | Width (sites) | Area (um2) |
+|---|---|---|---|
+| INV_1 | Y = !A | 3 | 3.2844 |
+| TAP | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 |
+| FILL_1 | rails, wells and implants | 1 | 1.0948 |
+
+Areas are the figures `CELL.area_um2` of `signoff run signoff/atpex7t.toml`
+on the build of this tree. Cells still to be drawn, and every other open
+item, are listed in `signoff/pending`.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds every cell's layout, GDS and LEF into `build/` |
+| `make test` | runs the unit tests and sign-off |
+| `make lef` | copies the built LEF over the committed files in `lef/` |
+
+The build needs Magic, Netgen, KLayout and ngspice on the PATH, and
+`PDK_ROOT` set to a folder holding `sky130A`. `FLOW_HOME` names
+OpenROAD-flow-scripts' `flow` folder.
+
+## Sign-off
+
+The project signs off with the `signoff` command, a tool it needs but does
+not contain. `make test` runs `signoff run signoff/atpex7t.toml`, which
+judges the cells' DRC, abutment, LVS, extraction, LEF, originality and the
+committed views against the locked specification in
+`signoff/atpex7t.limits.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is an
+item of `signoff/pending`, which CI prints on every run.
