@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work. This table holds each finding
-(DR1 to DR10), the fix taken into the design, and the test or run that
-covers it. Where the covering part is not built yet, the row names the part
+The design review of the plan raised ten findings (DR1 to DR10) before any
+design work. This table holds each finding, the fix taken into the design,
+and the test or run that covers it. Where the covering part is not built yet, the row names the part
 and its row in ``signoff/pending``.
 
 Plan review

@@ -40,7 +40,8 @@ also fits on the second track, 0.15 um from the rail, so the router may use
 any of the kit's via orientations there. The rail carries
 0.40 x 2.8 = 1.12 mA at the tech LEF's met1 current density, against a
 budget of 0.5 mA for the average current of one rail segment between two
-straps. The block flow keeps its strap pitch short enough for that budget.
+straps. The block flow must keep its strap pitch short enough for that
+budget.
 
 Tap pitch
 ---------
@@ -56,8 +57,7 @@ distance less the TAP's half width, rounded down to whole sites. By hand::
     pitch = floor((15 - 0.46 / 2) / 0.46) sites = floor(32.1) = 32 sites
           = 32 x 0.46 = 14.72 um
 
-A pitch of 33 sites (15.18 um) is rejected. Magic's full rule deck checks
-the same distance on the routed block.
+A pitch of 33 sites (15.18 um) is rejected.
 
 Vertical budget
 ---------------

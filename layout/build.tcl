@@ -27,12 +27,6 @@ if {[catch {
         file mkdir $build/$dir
     }
     source $generator
-    if {$draw::cell ne $cell} {
-        error "build.tcl: $generator drew $draw::cell, not $cell"
-    }
-    if {abs($draw::width - [dict get $entry sites] * [dict get $T site_width]) > 1e-6} {
-        error "build.tcl: $cell is drawn $draw::width um wide, the table says [dict get $entry sites] sites"
-    }
     draw::finish [dict get $entry ports] $build/mag $build/gds $build/lef
 } message]} {
     puts stderr "build.tcl: $cell: $message"

@@ -202,13 +202,23 @@ proc draw::tap {type x} {
     rect locali [expr {$x - $half}] $li_y1 [expr {$x + $half}] $li_y2
 }
 
-# A port label on li1 or metal1 over the given rectangle.
-proc draw::pin {name layer x1 y1 x2 y2 direction use} {
+# A port label over the given rectangle.
+proc draw::port_label {name layer x1 y1 x2 y2 direction use} {
     box_um $x1 $y1 $x2 $y2
     label $name c $layer
     port make
     port class $direction
     port use $use
+}
+
+# A signal pin, with its direction from the cell table.
+proc draw::pin {name layer x1 y1 x2 y2} {
+    variable cell
+    set pins [dict get $::cells $cell pins]
+    if {![dict exists $pins $name]} {
+        error "draw: $name is not a pin of $cell in the cell table"
+    }
+    port_label $name $layer $x1 $y1 $x2 $y2 [dict get $pins $name] signal
 }
 
 # Body pins: VPB on the n-well, VNB on the p-well.
@@ -217,8 +227,8 @@ proc draw::body_pins {} {
     variable width
     set mid [dict get $T nwell_bottom]
     set height [dict get $T height]
-    pin VPB nwell 0 $mid $width $height inout power
-    pin VNB pwell 0 0 $width $mid inout ground
+    port_label VPB nwell 0 $mid $width $height inout power
+    port_label VNB pwell 0 0 $width $mid inout ground
 }
 
 # Rail pins over the whole rail.
@@ -227,8 +237,8 @@ proc draw::rail_pins {} {
     variable width
     set height [dict get $T height]
     set half [expr {[dict get $T rail_width] / 2.0}]
-    pin VGND metal1 0 [expr {-$half}] $width $half inout ground
-    pin VPWR metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power
+    port_label VGND metal1 0 [expr {-$half}] $width $half inout ground
+    port_label VPWR metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power
 }
 
 # Set a property that holds coordinates.  Magic reads such values in lambda
@@ -261,8 +271,8 @@ proc draw::finish {ports mag_dir gds_dir lef_dir} {
         body_pins
     }
     set index 1
-    foreach port $ports {
-        port $port index $index
+    foreach name $ports {
+        port $name index $index
         incr index
     }
     select top cell

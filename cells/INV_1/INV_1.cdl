@@ -1,6 +1,5 @@
 * INV_1: Y = !A, static CMOS.
-* One finger each at the template's limits: 0.54 um nfet with the gate contact
-* in the mid-row channel, and 0.77 um pfet (0.775 rounded down to the 0.01 um grid).
+* One finger each at the template's limits: 0.54 um nfet (gate contact in the channel), 0.77 um pfet.
 .SUBCKT INV_1 A VGND VNB VPB VPWR Y
 MN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
 MP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.77 L=0.15

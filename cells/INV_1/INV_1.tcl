@@ -48,6 +48,6 @@ draw::rect locali [expr {$pin_a - $li}] $low $a_right $high
 draw::rect locali [expr {$drain - $li}] $yn [expr {$drain + $li}] $yp
 draw::rect locali [expr {$drain - $li}] $low [expr {$pin_y + $li}] $high
 
-draw::pin A locali [expr {$pin_a - $li}] $low $a_right $high input signal
-draw::pin Y locali [expr {$drain - $li}] $low [expr {$pin_y + $li}] $high output signal
+draw::pin A locali [expr {$pin_a - $li}] $low $a_right $high
+draw::pin Y locali [expr {$drain - $li}] $low [expr {$pin_y + $li}] $high
 draw::rail_pins
