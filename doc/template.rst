@@ -35,9 +35,9 @@ against the rail (m1.2). By hand::
     lower = 0.15 + 2 x 0.055                  = 0.26 um
     upper = 2 x (0.51 - 0.26 / 2 - 0.14)      = 0.48 um
 
-We chose 0.40 um. At that width the rotated M1M2_PR_R pad (0.32 um high)
-also fits on the second track, 0.15 um from the rail, so the router may use
-any of the kit's via orientations there. The rail carries
+We chose 0.40 um. The template also keeps the rotated M1M2_PR_R pad
+(0.32 um high) legal on the second track, which allows rails up to
+0.42 um, so the router may use any of the kit's via orientations there. The rail carries
 0.40 x 2.8 = 1.12 mA at the tech LEF's met1 current density, against a
 budget of 0.5 mA for the average current of one rail segment between two
 straps. The block flow must keep its strap pitch short enough for that

@@ -67,7 +67,7 @@ proc draw::rails {} {
     }
 }
 
-# N-well over the upper half and past the top edge, p-well marker below.
+# N-well over the upper half and past the top and side edges, p-well below.
 # The pfet generator draws a well of its own, which is erased first.
 proc draw::wells {} {
     variable T
@@ -133,15 +133,11 @@ proc draw::fet {device w x y contact_height} {
     return $name
 }
 
-# Distance from a gate centre to its source and drain contact centres,
-# and to the diffusion end, as Magic's generator draws them.
+# Distance from a gate centre to its source and drain contact centres, as
+# Magic's generator draws them.
 proc draw::contact_offset {} {
     variable T
     return [expr {[dict get $T gate_length] / 2.0 + [dict get $sky130::ruleset gate_to_diffcont]}]
-}
-proc draw::diff_offset {} {
-    variable T
-    return [expr {[dict get $T gate_length] / 2.0 + [dict get $sky130::ruleset diff_extension]}]
 }
 
 # Tallest contact whose li1 keeps its spacing to the li1 rail, for a device

@@ -39,11 +39,7 @@ namespace eval template {
         li_width          {0.17   "li.1"}
         li_spacing        {0.17   "li.3"}
         li_licon_end      {0.08   "li.5"}
-        mcon_size         {0.17   "ct.1"}
-        mcon_spacing      {0.19   "ct.2"}
         implant_width     {0.38   "nsd.1, psd.1"}
-        hvtp_spacing      {0.38   "hvtp.2"}
-        nwell_width       {0.84   "nwell.1"}
         tap_distance      {15.0   "LU.2, LU.3 and the sign-off limit tap_distance_um"}
         manufacturing_grid {0.005 "sky130hd tech LEF, MANUFACTURINGGRID"}
         hint_grid         {0.01   "Magic holds mask-hint (implant) rectangles in lambda"}
@@ -108,6 +104,13 @@ proc template::check_rail_width {rules width} {
     }
     set capacity [expr {$width * [value $rules met1_current]}]
     return [round3 $capacity]
+}
+
+# Widest rail that leaves the rotated M1M2_PR_R pad legal on the second track.
+proc template::rail_rotated_limit {rules} {
+    set second [expr {[value $rules met1_offset] + [value $rules met1_pitch]}]
+    set pad [value $rules m1m2_pad_rotated]
+    return [round3 [expr {2.0 * ($second - $pad / 2.0 - [value $rules met1_spacing])}]]
 }
 
 # Longest tap pitch in sites that keeps every diffusion within reach of a tap.
@@ -254,6 +257,10 @@ proc template::derive {rules choices} {
 
     set rail [value $choices rail_width]
     set capacity [check_rail_width $rules $rail]
+    set rotated [rail_rotated_limit $rules]
+    if {$rail > $rotated + 1e-9} {
+        error "template: a $rail um rail leaves no room for M1M2_PR_R on the second track (at most $rotated um)"
+    }
     set budget [value $choices rail_current]
     if {$capacity < $budget} {
         error "template: a $rail um rail carries $capacity mA, less than the $budget mA budget"
@@ -309,8 +316,6 @@ proc template::derive {rules choices} {
         tap_pitch [round3 [expr {$tap_pitch * $site}]] \
         implants [implants $rules $vertical $height] \
         cell_diff_gap [round3 $min_gap] \
-        cell_poly_gap [round3 [expr {[value $rules poly_spacing] / 2.0}]] \
-        cell_li_gap [round3 [expr {[value $rules li_spacing] / 2.0}]] \
         polycon_edge_gap [round3 [expr {[value $rules npc_spacing] / 2.0 + [value $rules npc_over_polycon]}]] \
         nwell_bottom [dict get $vertical midline] \
         nwell_top [round3 [expr {$height + $nwell_ext}]] \

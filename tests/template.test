@@ -60,6 +60,12 @@ test rail-width-above {0.485 um is rejected} -body {
 test rail-chosen-outside {a chosen rail outside the window stops derive} -body {
     template::derive $template::rules [choices_with rail_width 0.50]
 } -returnCodes error -match glob -result {*outside the window 0.26 to 0.48 um}
+test rail-rotated-pad {0.42 um still leaves room for M1M2_PR_R} {
+    dict get [template::derive $template::rules [choices_with rail_width 0.42]] rail_width
+} 0.42
+test rail-rotated-pad-past {0.425 um is inside the window but leaves no room for M1M2_PR_R} -body {
+    template::derive $template::rules [choices_with rail_width 0.425]
+} -returnCodes error -result {template: a 0.425 um rail leaves no room for M1M2_PR_R on the second track (at most 0.42 um)}
 test rail-current {the chosen rail carries 2.8 mA/um} {
     near [dict get $T rail_capacity] [expr {0.40 * 2.8}]
 } 1
