@@ -99,13 +99,13 @@ A column's gate contact sits in the channel. Three idioms are estimated
 before a cell is drawn. The contacted gate pitch is one gate and one shared
 diffusion contact, 0.15 + 2 x 0.055 + 0.17 = 0.43 um.
 
-=======  ===============================================  =======  ========  ========  =====
-Type     Channel                                           Channel  nfet max  pfet max  Sites
-=======  ===============================================  =======  ========  ========  =====
-shared   one contact                                       0.595    0.54      0.77      0.9
-split    one contact, the second beside a broken diffusion 0.595    0.54      0.77      2.4
-crossed  a contact and the other gate's poly jog           0.875    0.42      0.61      0.9
-=======  ===============================================  =======  ========  ========  =====
+=======  ===================================================  ============  ========  ========  =====
+Type     Gate contacts                                        Channel (um)  nfet max  pfet max  Sites
+=======  ===================================================  ============  ========  ========  =====
+shared   one in the channel                                   0.595         0.54      0.77      0.9
+split    one in the channel, one beside a broken diffusion    0.595         0.54      0.77      2.4
+crossed  one in the channel beside the other gate's poly jog  0.875         0.42      0.61      0.9
+=======  ===================================================  ============  ========  ========  =====
 
 The split column's diffusion break holds the second contact 0.19 um from
 diffusion on both sides, with 0.06 um of diffusion past each contact
