@@ -207,13 +207,14 @@ proc draw::port_label {name layer x1 y1 x2 y2 direction use} {
     port use $use
 }
 
-# A signal pin, with its direction from the cell table.
+# A signal pin drawn on the given layer, with its direction from the cell table.
 proc draw::pin {name layer x1 y1 x2 y2} {
     variable cell
     set pins [dict get $::cells $cell pins]
     if {![dict exists $pins $name]} {
         error "draw: $name is not a pin of $cell in the cell table"
     }
+    rect $layer $x1 $y1 $x2 $y2
     port_label $name $layer $x1 $y1 $x2 $y2 [dict get $pins $name] signal
 }
 

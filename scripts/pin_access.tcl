@@ -66,14 +66,18 @@ proc access::points {T rects} {
     set offset [dict get $T li_tracks_offset]
     set points {}
     foreach y [dict get $T pin_tracks] {
-        for {set k 0} {$k < 64} {incr k} {
-            set x [expr {$offset + $k * $pitch}]
-            foreach rect $rects {
-                lassign $rect x1 y1 x2 y2
-                if {$x - $half >= $x1 - 1e-6 && $x + $half <= $x2 + 1e-6
-                    && $y - $half >= $y1 - 1e-6 && $y + $half <= $y2 + 1e-6} {
-                    lappend points [list $x $y]
-                    break
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {$y - $half < $y1 - 1e-6 || $y + $half > $y2 + 1e-6} {
+                continue
+            }
+            # li1 tracks whose via landing lies inside the rectangle
+            set first [expr {int(ceil(($x1 + $half - $offset) / $pitch - 1e-6))}]
+            set last [expr {int(floor(($x2 - $half - $offset) / $pitch + 1e-6))}]
+            for {set k $first} {$k <= $last} {incr k} {
+                set point [list [expr {$offset + $k * $pitch}] $y]
+                if {$point ni $points} {
+                    lappend points $point
                 }
             }
         }

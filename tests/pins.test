@@ -21,6 +21,12 @@ test via-landing-fits {a landing that sticks out of the pin by 5 nm is not an ac
 test via-landing-exact {a landing that just fits is an access point} {
     access::points [template::table] {{0.145 0.765 0.315 0.935}}
 } {{0.23 0.85}}
+test far-track {a pin 70 sites from the origin is counted} {
+    access::points [template::table] {{32.345 0.765 32.515 1.275}}
+} {{32.43 0.85} {32.43 1.19}}
+test two-rects-one-point {a point inside two rectangles counts once} {
+    access::points [template::table] {{0.145 0.765 0.315 0.935} {0.1 0.7 0.4 1.0}}
+} {{0.23 0.85}}
 test garbled {a garbled RECT line stops the check} -body {
     access::check [list $cases/pin_garbled.lef] 2
 } -returnCodes error -match glob -result {*pin_garbled.lef:9: unparsed RECT line: RECT 0.145 0.425 0.325 ;}

@@ -44,10 +44,7 @@ draw::rect locali [expr {$source - $li}] $yp [expr {$source + $li}] $height
 set tracks [dict get $T pin_tracks]
 set low [expr {[lindex $tracks 0] - $li}]
 set high [expr {[lindex $tracks end] + $li}]
-draw::rect locali [expr {$pin_a - $li}] $low $a_right $high
 draw::rect locali [expr {$drain - $li}] $yn [expr {$drain + $li}] $yp
-draw::rect locali [expr {$drain - $li}] $low [expr {$pin_y + $li}] $high
-
 draw::pin A locali [expr {$pin_a - $li}] $low $a_right $high
 draw::pin Y locali [expr {$drain - $li}] $low [expr {$pin_y + $li}] $high
 draw::rail_pins
