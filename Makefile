@@ -2,17 +2,25 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON := python3
 CELLS := INV_1 TAP FILL_1
 BUILD := build
 
+# Liberty files, one a corner, as the locked limits name them
+LIBERTY_NAMES := $(shell sed -n 's|^lib = \["lib/\(.*\)"\]|\1|p' signoff/atpex7t.limits.toml)
+
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/atpex7t_site.lef
+NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY := $(LIBERTY_NAMES:%=$(BUILD)/lib/%)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+CHARACTERISER := $(wildcard char/*.py char/*.tcl) cells/cells.tcl signoff/atpex7t.toml signoff/atpex7t.limits.toml
 
-.PHONY: all cells lef test unit signoff clean
+.PHONY: all cells views test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells
+all: cells $(LIBERTY) $(VERILOG)
 
 cells: $(GDS) $(LEF)
 
@@ -28,16 +36,36 @@ $(BUILD)/lef/atpex7t_site.lef: scripts/site_lef.tcl tech/template.tcl
 	@mkdir -p $(BUILD)/lef
 	tclsh scripts/site_lef.tcl $@
 
-# Refresh the committed LEF from the build (sign-off checks they are equal).
-lef: cells
+# The netlists that sign-off simulates, for every cell at once.
+$(NETLISTS) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) signoff/atpex7t.toml
+	@start=$$(date +%s); \
+	signoff extract signoff/atpex7t.toml > $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }; \
+	echo "time: extract $$(( $$(date +%s) - start )) s"
+
+# One ngspice session a corner; make -j runs the corners side by side.
+$(BUILD)/char/%/results.json: $(NETLISTS) $(CHARACTERISER)
+	$(PYTHON) -m char characterise $*
+
+# A Liberty file's corner is the first word of its conditions (atpex7t__tt_025C_1v80.lib is tt).
+$(BUILD)/lib/%.lib: $(BUILD)/char/$$(firstword $$(subst _, ,$$(lastword $$(subst __, ,$$*))))/results.json $(LEF)
+	$(PYTHON) -m char liberty $(firstword $(subst _, ,$(lastword $(subst __, ,$*))))
+
+$(VERILOG) &: $(filter %__tt_%,$(LIBERTY)) $(CHARACTERISER)
+	$(PYTHON) -m char verilog tt
+
+# Refresh the committed views from the build (sign-off checks they are equal).
+views: all
 	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
+	$(PYTHON) tests/run.py
 
-signoff: cells
+signoff: all
 	@start=$$(date +%s); \
 	signoff run signoff/atpex7t.toml; status=$$?; \
 	echo "time: signoff $$(( $$(date +%s) - start )) s"; \

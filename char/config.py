@@ -1,0 +1,96 @@
+"""Corners, simulator options and library settings for the characteriser.
+
+Corners and the `[spice] options` come from the sign-off configuration and
+the limits file it includes, so that the characteriser and sign-off simulate
+alike.  The remaining settings are the library's own and live here once.
+"""
+
+import os
+import tomllib
+
+
+class ConfigError(Exception):
+    pass
+
+
+# Thresholds, as fractions of the supply.
+DELAY_THRESHOLD = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+
+# Table slews are full-swing ramp times: the 20 to 80 % time over 0.6.
+SLEW_DERATE = 0.6
+
+# Largest input and output transition of the library, ns.
+MAX_TRANSITION = 1.5
+
+# Grid points along each table axis, and the load range as a ratio.
+GRID_POINTS = 7
+LOAD_RANGE = 256
+
+# Supply and body ports: which rail each sits on.
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+class Corner:
+    def __init__(self, name, process, vdd, temp, liberty):
+        self.name = name
+        self.process = process
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.liberty = liberty
+
+    def library_name(self):
+        return os.path.splitext(os.path.basename(self.liberty))[0]
+
+
+def _read(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise ConfigError(f"no file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"cannot read {path}: {error}") from None
+
+
+def load(path, root="."):
+    """Corners and simulator options of a sign-off configuration and its includes."""
+    merged = {"corner": [], "spice": {}}
+    pending = [path]
+    while pending:
+        current = pending.pop()
+        data = _read(os.path.join(root, current))
+        include = data.get("include")
+        if include:
+            pending.extend([include] if isinstance(include, str) else include)
+        merged["corner"].extend(data.get("corner", []))
+        merged["spice"].update(data.get("spice", {}))
+
+    if not merged["corner"]:
+        raise ConfigError(f"{path} and its includes name no [[corner]]")
+    options = merged["spice"].get("options")
+    if not options:
+        raise ConfigError(f"{path} and its includes set no [spice] options")
+
+    corners = {}
+    for entry in merged["corner"]:
+        missing = [key for key in ("name", "process", "vdd", "temp", "lib") if key not in entry]
+        if missing:
+            raise ConfigError(f"corner {entry.get('name', '?')} has no {', '.join(missing)}")
+        if len(entry["lib"]) != 1:
+            raise ConfigError(f"corner {entry['name']} names {len(entry['lib'])} Liberty files, not one")
+        corners[entry["name"]] = Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], entry["lib"][0])
+    return corners, options
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ConfigError("PDK_ROOT is not set")
+    path = os.path.join(root, MODELS)
+    if not os.path.isfile(path):
+        raise ConfigError(f"no model library {path}")
+    return path

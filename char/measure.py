@@ -1,0 +1,373 @@
+"""Characterise the cells of one corner in one ngspice session.
+
+Each cell's deck is sourced, its leakage states, pin capacitances and arcs
+are measured with `alter`, `op`, `tran` and `meas`, and the circuit is
+removed before the next cell.  The first cell with an arc sizes the grid of
+input slew and load for the whole corner.  Figures are kept in ns, pF, pJ
+and nW, the Liberty units.
+"""
+
+import math
+import os
+import time
+
+from . import config
+from .cells import read_netlist
+from .logic import when
+from .ngspice import SimulationError
+from .tables import Table, TableError, check_load, geometric, reversals, worst
+
+# Probe loads for sizing the grid, pF, and the first input slew tried, ns.
+PROBE_LOADS = (0.01, 0.04)
+PROBE_SLEW = 0.01
+
+# An output is settled within this share of the supply of its rail.
+SETTLED = 0.001
+
+# Tries with a four times longer wait before a point is given up.
+SETTLE_TRIES = 4
+
+
+def round_down(value, digits=2):
+    """`value` cut to `digits` significant digits, never rounded up."""
+    if value <= 0:
+        raise ValueError(f"cannot round {value:g} to significant digits")
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return math.floor(value / scale + 1e-9) * scale
+
+
+def size_grid(transition, tries=10):
+    """Slew and load indexes from the first cell's output transitions.
+
+    `transition(slew, load)` gives the slower table transition of the first
+    cell's two output edges, ns.  The largest load is the one at which it
+    reaches MAX_TRANSITION from an input at MAX_TRANSITION, the smallest is
+    LOAD_RANGE times less, and the smallest slew is the first cell's faster
+    edge at the smallest load.
+    """
+    top = config.MAX_TRANSITION
+    low, high = PROBE_LOADS
+    t_low, t_high = transition(top, low)[1], transition(top, high)[1]
+    if t_high <= t_low:
+        raise TableError(f"the first cell's transition does not grow from {low} to {high} pF")
+    load = round_down(low + (top - t_low) * (high - low) / (t_high - t_low))
+    for _ in range(tries):
+        if transition(top, load)[1] <= top:
+            break
+        load = round_down(load - 10 ** (math.floor(math.log10(load)) - 1))
+    else:
+        raise TableError(f"no load under {load:g} pF keeps the first cell within {top} ns")
+    smallest = round_down(load / config.LOAD_RANGE)
+    slew = round_down(transition(PROBE_SLEW, smallest)[0])
+    return geometric(slew, top, config.GRID_POINTS), geometric(smallest, load, config.GRID_POINTS)
+
+
+class Bench:
+    """One cell's deck and the ngspice commands that measure it."""
+
+    def __init__(self, cell, corner, options, netlist, folder):
+        self.cell = cell
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.logic = cell.logic()
+        self.deck = os.path.join(folder, f"{cell.name}.sp")
+        has_devices = read_netlist(cell, netlist)
+        lines = [f"* {cell.name} at {corner.name}, written by the characteriser"]
+        if has_devices:
+            lines.append(f'.lib "{config.models()}" {corner.process}')
+        lines += [f'.include "{os.path.abspath(netlist)}"',
+                  f".options {options}",
+                  f".temp {corner.temp:g}"]
+        for port in cell.supplies():
+            level = self.vdd if config.SUPPLIES[port] == "vdd" else 0
+            lines.append(f"vs_{port} {port} 0 {level:g}")
+        for pin in cell.inputs():
+            lines.append(f"vp_{pin} {pin} 0 pwl(0 0 1 0)")
+        for pin in cell.outputs():
+            lines.append(f"cl_{pin} {pin} 0 1e-15")
+        lines += [f"xdut {' '.join(cell.ports)} {cell.name}", ".end", ""]
+        with open(self.deck, "w") as handle:
+            handle.write("\n".join(lines))
+
+    def level(self, bit):
+        return self.vdd if bit else 0.0
+
+    def hold(self, state):
+        return [f"alter @vp_{pin}[pwl] = [ 0 {self.level(bit):g} 1 {self.level(bit):g} ]"
+                for pin, bit in state.items()]
+
+    def power(self):
+        """A `let` of the power that the supplies give, W."""
+        terms = [f"{self.vdd:g}*i(vs_{port})" for port in self.cell.supplies()
+                 if config.SUPPLIES[port] == "vdd"]
+        return f"let supply = -({' + '.join(terms) or '0'})"
+
+    def leakage(self, session):
+        """Power from every source at an operating point, for each legal state, nW."""
+        figures = []
+        for number, state in enumerate(self.logic.states()):
+            where = f"{self.cell.name} leakage {when(state) or 'with no input'}"
+            sources = [f"{self.vdd if config.SUPPLIES[port] == 'vdd' else 0:g}*i(vs_{port})"
+                       for port in self.cell.supplies()]
+            sources += [f"{self.level(bit):g}*i(vp_{pin})" for pin, bit in state.items()]
+            commands = self.hold(state) + ["op", f"let total = -({' + '.join(sources) or '0'})",
+                                           f"echo value leak = $&total"]
+            outputs = self.logic.outputs(state) if self.cell.outputs() else {}
+            for pin in outputs:
+                commands += [f"let level = v({pin})", f"echo value out_{pin} = $&level"]
+            values = session.batch(commands, ["leak"] + [f"out_{pin}" for pin in outputs], where)
+            for pin, bit in outputs.items():
+                if abs(values[f"out_{pin}"] - self.level(bit)) > 0.1 * self.vdd:
+                    raise SimulationError(f"{where}: {pin} sits at {values[f'out_{pin}']:g} V, not {bit}")
+            figures.append({"state": state, "power": values["leak"] * 1e9, "number": number})
+        return figures
+
+    def pulse(self, pin, rising_first, slew, start, second):
+        """A ramp at `start` and one back at `second`, times in ns."""
+        first, last = (0.0, self.vdd) if rising_first else (self.vdd, 0.0)
+        points = [(0, first), (start, first), (start + slew, last), (second, last), (second + slew, first)]
+        return f"alter @vp_{pin}[pwl] = [ {' '.join(f'{time * 1e-9:.6g} {level:g}' for time, level in points)} ]"
+
+    def edges(self, session, pin, partners, state, slew, loads, settle, where, arc=None):
+        """Drive `pin` up then down from `state` and measure both edges.
+
+        Returns for each edge (up, down): the input's charge, the supplies'
+        energy less leakage, and with `arc` the output's delay and transition.
+        """
+        start = 0.02 + 0.1 * slew
+        step, limit = time_steps(slew, settle)
+        for attempt in range(SETTLE_TRIES):
+            second = start + slew + settle
+            stop = second + slew + settle
+            commands = [f"echo point {where}"] + self.hold(state)
+            commands.append(self.pulse(pin, True, slew, start, second))
+            for partner in partners:
+                commands.append(self.pulse(partner, state[partner] == 0, slew, start, second))
+            for output, load in loads.items():
+                commands.append(f"alter cl_{output} = {load * 1e-12:.6g}")
+            commands += [f"tran {step:.4g}n {stop + step:.6g}n 0 {limit:.4g}n", self.power()]
+            names = []
+            for edge, (begin, end) in (("up", (start, second)), ("down", (second, stop))):
+                commands += [
+                    f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.6g}n to={end:.6g}n",
+                    f"meas tran i_{edge} find i(vp_{pin}) at={end:.6g}n",
+                    f"meas tran e_{edge} integ supply from={begin:.6g}n to={end:.6g}n",
+                    f"meas tran p_{edge} find supply at={end:.6g}n"]
+                names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
+                for output in loads:
+                    commands.append(f"meas tran v_{edge}_{output} find v({output}) at={end:.6g}n")
+                    names.append(f"v_{edge}_{output}")
+            if arc:
+                commands += self.timing(arc, start, second)
+                names += ["d_up", "s_up", "d_down", "s_down"]
+            commands += [f"echo value {name} = ${'&'}{name}" for name in names]
+            values = session.batch(commands, names, where)
+            if self.settled(values, pin, partners, state, loads):
+                break
+            settle *= 4
+        else:
+            raise SimulationError(f"{where}: the outputs had not settled after {settle / 4:g} ns")
+        return self.figures(values, arc, loads, start, second, stop), settle
+
+    def timing(self, arc, start, second):
+        half, lower, upper = (self.vdd * config.DELAY_THRESHOLD, self.vdd * config.SLEW_LOWER,
+                              self.vdd * config.SLEW_UPPER)
+        output = arc.output
+        commands = []
+        for edge, input_edge, begin in (("up", "rise", 0), ("down", "fall", second)):
+            rising = (arc.sense == "positive_unate") == (edge == "up")
+            direction = "rise" if rising else "fall"
+            first, last = (lower, upper) if rising else (upper, lower)
+            commands += [
+                f"meas tran d_{edge} trig v({arc.pin}) val={half:g} {input_edge}=1 td={begin:.6g}n"
+                f" targ v({output}) val={half:g} {direction}=1 td={begin:.6g}n",
+                f"meas tran s_{edge} trig v({output}) val={first:g} {direction}=1 td={begin:.6g}n"
+                f" targ v({output}) val={last:g} {direction}=1 td={begin:.6g}n"]
+        return commands
+
+    def settled(self, values, pin, partners, state, loads):
+        """Whether every output sits at its rail before each edge and at the end."""
+        high = dict(state)
+        for name in (pin,) + tuple(partners):
+            high[name] = 1 - high[name]
+        for edge, levels in (("up", self.logic.outputs(high)), ("down", self.logic.outputs(state))):
+            for output in loads:
+                if abs(values[f"v_{edge}_{output}"] - self.level(levels[output])) > SETTLED * self.vdd:
+                    return False
+        return True
+
+    def figures(self, values, arc, loads, start, second, stop):
+        """Charges in pC, energies in pJ, times in ns, from one transient."""
+        result = {}
+        for edge, window in (("up", second - start), ("down", stop - second)):
+            seconds = window * 1e-9
+            charge = -(values[f"q_{edge}"] - values[f"i_{edge}"] * seconds)
+            energy = values[f"e_{edge}"] - values[f"p_{edge}"] * seconds
+            result[edge] = {"charge": charge * 1e12, "energy": energy * 1e12}
+            if arc:
+                rising = (arc.sense == "positive_unate") == (edge == "up")
+                if rising:
+                    result[edge]["energy"] -= loads[arc.output] * 1e-12 * self.vdd ** 2 * 1e12
+                result[edge]["rising"] = rising
+                result[edge]["delay"] = values[f"d_{edge}"] * 1e9
+                result[edge]["transition"] = values[f"s_{edge}"] * 1e9 / config.SLEW_DERATE
+        return result
+
+
+def time_steps(slew, settle):
+    """Print step and largest time step of a transient with a wait of `settle`, ns.
+
+    The largest step follows the output edge, whose wait is a few of its
+    transitions, and is never finer than a fortieth of the input ramp.
+    """
+    return slew / 10, min(max(slew / 40, settle / 1000), settle / 400)
+
+
+def first_guess(slew, load):
+    """A wait long enough for most edges before any point of a table is known, ns."""
+    return 0.2 + 2 * slew + 40 * load
+
+
+class Characteriser:
+    """Measure cells of one corner in one session."""
+
+    def __init__(self, session, corner, options, folder, netlists):
+        self.session = session
+        self.corner = corner
+        self.options = options
+        self.folder = folder
+        self.netlists = netlists
+        self.slews = None
+        self.loads = None
+
+    def cell(self, cell):
+        started = time.monotonic()
+        bench = Bench(cell, self.corner, self.options, os.path.join(self.netlists, f"{cell.name}.spice"),
+                      self.folder)
+        self.session.batch([f"source {os.path.basename(bench.deck)}"], [], f"{cell.name} source")
+        try:
+            result = {"leakage": bench.leakage(self.session), "pins": {}, "arcs": [], "power": [],
+                      "max_capacitance": {}, "reversals": []}
+            arcs = bench.logic.arcs()
+            if arcs and self.slews is None:
+                self.size(bench, arcs[0])
+            if cell.inputs():
+                result["pins"] = self.capacitance(bench)
+            self.arcs(bench, arcs, result)
+        finally:
+            self.session.batch(["remcirc"], [], f"{cell.name} remove")
+        result["seconds"] = round(time.monotonic() - started, 1)
+        return result
+
+    def loads_with(self, bench, output, load):
+        """Every output at the smallest load but `output`, which takes `load`."""
+        return {name: (load if name == output else self.loads[0] if self.loads else load)
+                for name in bench.cell.outputs()}
+
+    def size(self, bench, arc):
+        state = arc.states[0]
+
+        def transition(slew, load):
+            where = f"{bench.cell.name} {arc.name()} grid sizing slew {slew:g} load {load:g}"
+            figures, _ = bench.edges(self.session, arc.pin, arc.partners, state, slew,
+                                     self.loads_with(bench, arc.output, load),
+                                     first_guess(slew, load), where, arc)
+            edges = [figures["up"]["transition"], figures["down"]["transition"]]
+            return min(edges), max(edges)
+
+        self.slews, self.loads = size_grid(transition)
+
+    def capacitance(self, bench):
+        """Rise and fall capacitance of each input, the greatest over its states, pF."""
+        slew = self.slews[len(self.slews) // 2] if self.slews else config.MAX_TRANSITION / 10
+        load = self.loads[len(self.loads) // 2] if self.loads else PROBE_LOADS[0]
+        pins = {}
+        for pin in bench.cell.inputs():
+            rise, fall = [], []
+            for state in bench.logic.states():
+                if state[pin] != 0:
+                    continue
+                partners = bench.logic.partners(pin, state)
+                where = f"{bench.cell.name} capacitance {pin} from {when(state)}"
+                outputs = {name: load for name in bench.cell.outputs()}
+                figures, _ = bench.edges(self.session, pin, partners, state, slew, outputs,
+                                         first_guess(slew, load), where)
+                rise.append(figures["up"]["charge"] / bench.vdd)
+                fall.append(-figures["down"]["charge"] / bench.vdd)
+            pins[pin] = {"rise_capacitance": max(rise), "fall_capacitance": max(fall)}
+        return pins
+
+    def arcs(self, bench, arcs, result):
+        energy = {}
+        for arc in arcs:
+            tables = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
+            for state in arc.states:
+                values = {key: [[0.0] * len(self.loads) for _ in self.slews] for key in tables}
+                for i, slew in enumerate(self.slews):
+                    settle = None
+                    for j, load in enumerate(self.loads):
+                        where = (f"{bench.cell.name} {arc.name()} from {when(state)}"
+                                 f" slew {slew:g} ns load {load:g} pF")
+                        wait = first_guess(slew, load) if settle is None else settle * load / self.loads[j - 1]
+                        figures, _ = bench.edges(self.session, arc.pin, arc.partners, state, slew,
+                                                 self.loads_with(bench, arc.output, load), wait, where, arc)
+                        settle = max(edge["delay"] + 4 * edge["transition"] for edge in figures.values())
+                        for edge in figures.values():
+                            kind = "rise" if edge["rising"] else "fall"
+                            values[f"cell_{kind}"][i][j] = edge["delay"]
+                            values[f"{kind}_transition"][i][j] = edge["transition"]
+                            energy.setdefault((arc.pin, arc.output, kind), {}).setdefault(
+                                (i, j), []).append(edge["energy"])
+                for key in tables:
+                    tables[key].append(Table(self.slews, self.loads, values[key]))
+            entry = {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "partners": list(arc.partners),
+                     "states": [when(state) for state in arc.states]}
+            for key, side_tables in tables.items():
+                table = worst(side_tables)
+                what = f"{bench.cell.name} {arc.name()} {key}"
+                check_load(table, what)
+                for low, high, load in reversals(table):
+                    result["reversals"].append(f"{what} falls from slew {low:g} to {high:g} ns at load {load:g} pF")
+                entry[key] = table.values.tolist()
+            result["arcs"].append(entry)
+            output_rise = Table(self.slews, self.loads, entry["rise_transition"])
+            limit = self.max_capacitance(output_rise, Table(self.slews, self.loads, entry["fall_transition"]))
+            result["max_capacitance"][arc.output] = min(limit, result["max_capacitance"].get(arc.output, limit))
+
+        for (pin, output) in sorted({(pin, output) for pin, output, _ in energy}):
+            power = {"pin": pin, "output": output}
+            for kind in ("rise", "fall"):
+                points = energy[(pin, output, kind)]
+                power[f"{kind}_power"] = [[sum(points[(i, j)]) / len(points[(i, j)]) for j in range(len(self.loads))]
+                                          for i in range(len(self.slews))]
+            result["power"].append(power)
+
+    def max_capacitance(self, rise, fall):
+        """The load at which the slower output edge reaches MAX_TRANSITION from the slowest input, pF."""
+        slowest = self.slews[-1]
+        previous = self.loads[0]
+        for load in self.loads:
+            if max(rise.lookup(slowest, load), fall.lookup(slowest, load)) > config.MAX_TRANSITION:
+                low, high = previous, load
+                t_low = max(rise.lookup(slowest, low), fall.lookup(slowest, low))
+                t_high = max(rise.lookup(slowest, high), fall.lookup(slowest, high))
+                if high == low or t_low > config.MAX_TRANSITION:
+                    raise TableError(f"the output exceeds {config.MAX_TRANSITION} ns at the smallest load")
+                return low + (config.MAX_TRANSITION - t_low) * (high - low) / (t_high - t_low)
+            previous = load
+        return self.loads[-1]
+
+
+def run(session, cells, corner, options, folder, netlists, report=print):
+    """Characterise `cells` in order; give the corner's results."""
+    characteriser = Characteriser(session, corner, options, folder, netlists)
+    results = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+               "cells": {}}
+    for cell in cells.values():
+        results["cells"][cell.name] = characteriser.cell(cell)
+        figures = results["cells"][cell.name]
+        report(f"time: characterise {corner.name} {cell.name} {figures['seconds']:.1f} s")
+        for line in figures["reversals"]:
+            report(f"note: {corner.name} {line}")
+    results["grid"] = {"slews": characteriser.slews, "loads": characteriser.loads}
+    return results
