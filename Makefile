@@ -50,7 +50,7 @@ $(BUILD)/char/%/results.json: $(NETLISTS) $(CHARACTERISER)
 $(BUILD)/lib/%.lib: $(BUILD)/char/$$(firstword $$(subst _, ,$$(lastword $$(subst __, ,$$*))))/results.json $(LEF)
 	$(PYTHON) -m char liberty $(firstword $(subst _, ,$(lastword $(subst __, ,$*))))
 
-$(VERILOG) &: $(filter %__tt_%,$(LIBERTY)) $(CHARACTERISER)
+$(VERILOG) &: $(foreach file,$(LIBERTY),$(if $(findstring __tt_,$(file)),$(file))) $(CHARACTERISER)
 	$(PYTHON) -m char verilog tt
 
 # Refresh the committed views from the build (sign-off checks they are equal).
@@ -61,7 +61,7 @@ views: all
 
 test: unit signoff
 
-unit:
+unit: $(NETLISTS)
 	tclsh tests/all.tcl
 	$(PYTHON) tests/run.py
 

@@ -105,7 +105,7 @@ class Bench:
     def leakage(self, session):
         """Power from every source at an operating point, for each legal state, nW."""
         figures = []
-        for number, state in enumerate(self.logic.states()):
+        for state in self.logic.states():
             where = f"{self.cell.name} leakage {when(state) or 'with no input'}"
             sources = [f"{self.vdd if config.SUPPLIES[port] == 'vdd' else 0:g}*i(vs_{port})"
                        for port in self.cell.supplies()]
@@ -119,7 +119,7 @@ class Bench:
             for pin, bit in outputs.items():
                 if abs(values[f"out_{pin}"] - self.level(bit)) > 0.1 * self.vdd:
                     raise SimulationError(f"{where}: {pin} sits at {values[f'out_{pin}']:g} V, not {bit}")
-            figures.append({"state": state, "power": values["leak"] * 1e9, "number": number})
+            figures.append({"state": state, "power": values["leak"] * 1e9})
         return figures
 
     def pulse(self, pin, rising_first, slew, start, second):

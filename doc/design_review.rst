@@ -57,8 +57,10 @@ Plan review
        leakage.
      - One gmin for every simulation, set in ``[spice] options``; the
        static-current limit is a ratio to INV_1's leakage.
-     - The characteriser and the static-current bench, not built yet
-       (``atpex7t:liberty``, ``study:static_current``,
+     - The characteriser reads the options from the limits file
+       (``tests/test_ngspice.py``, ``ConfigTest``), and sign-off ``arcs``
+       compares each leakage state at that gmin. The static-current bench
+       and its fault are not built yet (``study:static_current``,
        ``fault:ptnand2_no_restorer``).
    * - DR6
      - high
@@ -66,29 +68,31 @@ Plan review
        test a pull-down against a strong pfet.
      - fs (slow n, fast p as measured) is the third CI corner in the
        locked limits.
-     - Sign-off ``lock``; ``logic`` and the ratioed spec rows at fs wait
-       for the characteriser and the cells (``atpex7t:logic``,
-       ``atpex7t:spec:restorer_pull``).
+     - Sign-off ``lock``, and sign-off ``logic`` and ``arcs`` of INV_1 at
+       fs. The ratioed spec rows at fs wait for their cells
+       (``atpex7t:spec:restorer_pull``, ``atpex7t:spec:dcvsl_margin``).
    * - DR7
      - high
      - A correct inverter's delay falls with input slew at light load, so
        a monotonic check along slew rejects it.
      - Tables must grow with load only; reversals along slew are reported.
-     - The characteriser's tests, not built yet (``atpex7t:liberty``).
+     - ``tests/test_tables.py`` (``KitTableTest``): the kit's inv_1 tt
+       cell_fall table is accepted with its two reversals reported, and a
+       table that falls with load is rejected.
    * - DR8
      - high
      - Subtracting CV squared on every edge gives a negative fall energy.
      - CV squared is subtracted on rising-output edges only.
-     - The characteriser and sign-off ``arcs``, not built yet
-       (``atpex7t:arcs``).
+     - Sign-off ``arcs`` energy items at tt, ss and fs, and the hand
+       calculation of one falling edge in ``tests/test_hand.py``.
    * - DR9
      - medium
      - One circuit holding every cell makes each transient solve about 80
        devices.
      - One session per corner, each cell sourced, characterised and
        removed in turn.
-     - The characteriser's step times in the CI log, not built yet
-       (``atpex7t:liberty``).
+     - The characteriser's time for each cell and each corner in the CI
+       log.
    * - DR10
      - medium
      - A sign-off bench can neither alter an extracted inner device nor
@@ -144,3 +148,30 @@ here as a rule for that part and stands under the part's pending row.
        the pass inputs, under the same bound, and a pass input that
        exceeds it gets a buffer.
      - ``study:pass_input_driver``
+
+Later findings
+--------------
+
+Two findings of a later reading of the plan, L3 and L4, concern the
+characteriser and are covered by it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L3
+     - medium
+     - Leakage over every input state includes DCVSLSUM's states where both
+       trees conduct.
+     - Leakage is given only in the states that ``legal`` allows.
+     - ``tests/test_views.py`` (``test_leakage_in_an_illegal_state_fails``).
+   * - L4
+     - medium
+     - The characterisation budget did not allow for two cores.
+     - Each corner's session prints its CPU time beside its wall time.
+     - The CI log.

@@ -1,0 +1,168 @@
+Characterisation
+================
+
+The characteriser (``char/``, Python with NumPy) turns the netlists that
+``signoff extract`` writes into the library's Liberty files and Verilog
+models. Sign-off re-simulates these same netlists, so the Liberty tables and
+sign-off's ngspice runs see the same devices and parasitics.
+
+Design
+------
+
+One ngspice session runs for each corner, and ``make -j`` runs the three CI
+corners side by side. Python drives the session through a pipe. Each cell's
+deck loads ``libs.tech/combined/sky130.lib.spice`` at the corner's section,
+includes the extracted netlist and sets the options of ``[spice] options`` in
+the locked limits file (``gmin=1e-15 method=gear``). The session sources the
+deck, measures the cell with ``alter``, ``op``, ``tran`` and ``meas``, and
+removes it with ``remcirc`` before the next cell, so that each transient solves
+one small cell. A cell without transistors (TAP, FILL_1) is simulated without
+the model library.
+
+Pins, directions, functions and any ``legal`` expression come from the cell
+table ``cells/cells.tcl``, which ``char/cell_table.tcl`` prints for Python.
+The corners and their Liberty names come from the sign-off configuration and
+the limits file it includes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Output
+   * - ``python3 -m char characterise CORNER``
+     - ``build/char/CORNER/results.json`` and the session log beside it
+   * - ``python3 -m char liberty CORNER``
+     - ``build/lib/atpex7t__CORNER_....lib``
+   * - ``python3 -m char verilog tt``
+     - ``build/verilog/CELL.v``
+
+``make views`` copies the built LEF, Liberty and Verilog over the committed
+files, and sign-off's ``rebuilt`` check compares the two on every run.
+
+Measurements
+------------
+
+Thresholds are 50 % of VDD for delays and 20 % to 80 % for transitions. The
+Liberty slew derate is 0.6, so a table slew is the full-swing time of a
+straight ramp and a table transition is the 20 % to 80 % time over 0.6. Every
+input in the tables is such a ramp. Units are ns, pF, pJ, nW and V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - Delay and transition
+     - One transient per side state and grid point drives the input up and
+       then down. The wait after each edge lasts until every output is within
+       0.1 % of VDD of its rail, and a point whose outputs have not settled is
+       run again with four times the wait, up to four tries. Each table point
+       takes the slowest side state.
+   * - Side states
+     - An arc is an input, an output and a sense. Its side states are the
+       legal states of the other inputs in which the input moves the output
+       that way. An input whose flip alone would leave the legal states takes
+       its partner with it, as a dual-rail pair switches together.
+   * - Pin capacitance
+     - Charge from the input's source over the edge, less its settled current,
+       over VDD, at the middle of the grid. Rise and fall are each the
+       greatest over all legal states, which is the worst state of a pass
+       input.
+   * - Leakage
+     - Power from every source at an operating point, for each legal state.
+       The cell's figure is the mean. The operating point must put each output
+       within 10 % of VDD of the level the function gives.
+   * - Internal energy
+     - Energy from VPWR and VPB over each edge, less the settled power over
+       the same time, less the load's C VDD\ :sup:`2` on edges where the
+       output rises. Each table point is the mean over the arc's side states.
+   * - Largest load
+     - The load at which the slower output transition reaches the library's
+       1.5 ns from a 1.5 ns input, never past the grid's end.
+
+The first cell with an arc sizes the grid of each corner. The cell table lists
+INV_1 first, so the grid follows the library's drive reference. Its largest
+load is where INV_1 reaches the 1.5 ns transition from a 1.5 ns input, cut
+to two significant digits and checked by one more transient. Its smallest
+load is 256 times less. Its smallest slew is INV_1's faster output transition
+at that load. Seven points lie evenly on a log scale along each axis.
+
+Delay and transition tables must grow with load, and the characteriser stops
+on the first fall. A fall along input slew is normal at light load, where an
+hvt pull-up switches below VDD/2, and is printed as a note. A missing netlist,
+a netlist whose ports differ from the table, an ngspice error, a failed
+measure, a value line that does not read as a number or a value that never
+came stops the characteriser with the cell, arc and grid point named.
+
+The print step of each transient is a tenth of the input ramp. Its largest
+step is a fortieth of the ramp or a thousandth of the wait, whichever is
+longer, and never more than a four-hundredth of the wait.
+``tests/test_time_step.py`` runs INV_1 at tt again at the grid's four corners
+and its middle with time steps ten times finer and requires each delay and
+transition to agree within 1 %, or 0.5 ps where that is more. In the run of
+this tree no figure moved by more than 0.61 ps or 0.43 %.
+
+Verilog
+-------
+
+Each model takes its function from the cell table and drives every output to
+X while a ``legal`` expression is false. Each ``specify`` path takes the tt
+table values at the middle of the grid (fourth slew, fourth load), the
+greater over the path's timing groups. Supply ports appear when
+``USE_POWER_PINS`` is defined, as in the kit's models.
+
+Results
+-------
+
+INV_1's figures below are interpolated in the committed Liberty files at an
+input slew of 0.1 ns and a load of 4 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.80 V, 25 C
+     - ss, 1.60 V, 100 C
+     - fs, 1.80 V, 25 C
+   * - Rise delay (ps)
+     - 83.3
+     - 109.8
+     - 72.0
+   * - Fall delay (ps)
+     - 46.6
+     - 63.8
+     - 52.9
+   * - Rise transition (ps)
+     - 116.9
+     - 164.9
+     - 100.6
+   * - Fall transition (ps)
+     - 54.0
+     - 74.5
+     - 58.0
+   * - Input capacitance (fF)
+     - 2.21
+     - 2.17
+     - 2.24
+   * - Leakage, A low and A high (pW)
+     - 0.133 and 2.63
+     - 4.09 and 3.58
+     - 0.016 and 3.05
+   * - Rise and fall internal energy (fJ)
+     - 5.74 and -0.82
+     - 4.70 and -0.49
+     - 6.11 and -1.08
+   * - Largest load (fF)
+     - 64
+     - 46
+     - 77
+
+The fs section is slow n and fast p as measured (see the architecture's
+Characterisation section). The fall energy is negative because the rising
+input returns charge to VPWR through the pfet's overlap and channel while the
+output falls without drawing on the supply.
+
+Each corner took about 13 s of wall time and as much CPU time when run alone
+by ``make -j8`` on an 8-core machine, 9 s of it for loading the model library
+once for INV_1. The CI log prints each cell's time and each corner's wall and
+CPU time.

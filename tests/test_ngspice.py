@@ -1,0 +1,95 @@
+"""Tests of the ngspice session, its output parser and the netlist checks."""
+
+import os
+import tempfile
+import unittest
+
+from char import config
+from char.cells import CellError, load_table, read_netlist
+from char.ngspice import Session, SimulationError, parse
+
+
+def lines(path):
+    with open(path) as handle:
+        return handle.read().splitlines()
+
+
+class ParseTest(unittest.TestCase):
+    def test_good_lines(self):
+        values = parse(["ngspice 3 -> echo value d_up = $&d_up", "value d_up = 3.16988E-11",
+                        "d_up = 3.2e-11 targ= 1e-10", "value e_up = -7.98003E-16"], ["d_up", "e_up"], "point")
+        self.assertEqual(values, {"d_up": 3.16988e-11, "e_up": -7.98003e-16})
+
+    def test_garbled_value_names_the_point(self):
+        with self.assertRaisesRegex(SimulationError, r"INV_1 A>Y:negative_unate from !A slew 0.06 ns load 0.004 pF:"
+                                                     r" cannot read the value line 'value d_up = 3.16988E-1l'"):
+            parse(lines("tests/cases/ngspice_garbled_value.txt"), ["d_up"], "tt")
+
+    def test_failed_measure_names_the_point(self):
+        with self.assertRaisesRegex(SimulationError, r"slew 1.5 ns load 0.064 pF: ngspice says 'Error: measure"):
+            parse(lines("tests/cases/ngspice_failed_measure.txt"), ["d_up"], "tt")
+
+    def test_missing_value(self):
+        with self.assertRaisesRegex(SimulationError, "no value for s_up"):
+            parse(["value d_up = 1e-11"], ["d_up", "s_up"], "point")
+
+
+class SessionTest(unittest.TestCase):
+    def test_measure_out_of_interval_stops_the_batch(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "divider.sp"), "w") as handle:
+                handle.write("* divider\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nr2 b 0 1k\n.end\n")
+            session = Session(folder, os.path.join(folder, "log"))
+            try:
+                session.batch(["source divider.sp"], [], "divider source")
+                values = session.batch(["tran 10p 2n", "meas tran vb find v(b) at=1.5n", "echo value vb = $&vb"],
+                                       ["vb"], "divider")
+                self.assertAlmostEqual(values["vb"], 0.5, places=4)
+                with self.assertRaisesRegex(SimulationError, "divider late: ngspice says 'Error: measure"):
+                    session.batch(["meas tran late find v(b) at=5n", "echo value late = $&late"],
+                                  ["late"], "divider late")
+            finally:
+                session.close()
+
+
+class NetlistTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.inv = load_table("cells/cells.tcl")["INV_1"]
+
+    def test_missing(self):
+        with self.assertRaisesRegex(CellError, "INV_1: no extracted netlist tests/cases/INV_1_missing.spice"):
+            read_netlist(self.inv, "tests/cases/INV_1_missing.spice")
+
+    def test_ports_swapped(self):
+        with self.assertRaisesRegex(CellError, "has ports VGND A VNB"):
+            read_netlist(self.inv, "tests/cases/INV_1_ports_swapped.spice")
+
+    def test_cut_short(self):
+        with self.assertRaisesRegex(CellError, "has no .ends"):
+            read_netlist(self.inv, "tests/cases/INV_1_cut_short.spice")
+
+    def test_no_subcircuit(self):
+        with self.assertRaisesRegex(CellError, "has no .subckt INV_1"):
+            read_netlist(self.inv, "tests/cases/no_subckt.cdl")
+
+
+class ConfigTest(unittest.TestCase):
+    def test_project_configuration(self):
+        corners, options = config.load("signoff/atpex7t.toml")
+        self.assertEqual(options, "gmin=1e-15 method=gear")
+        self.assertEqual(sorted(corners), ["fs", "ss", "tt"])
+        self.assertEqual((corners["ss"].vdd, corners["ss"].temp), (1.6, 100))
+        self.assertEqual(corners["fs"].library_name(), "atpex7t__fs_025C_1v80")
+
+    def test_no_simulator_options(self):
+        with self.assertRaisesRegex(config.ConfigError, "set no \\[spice\\] options"):
+            config.load("tests/cases/config_includes_no_spice.toml")
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(config.ConfigError, "no file"):
+            config.load("tests/cases/no_such_config.toml")
+
+
+if __name__ == "__main__":
+    unittest.main()

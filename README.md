@@ -8,8 +8,18 @@ arithmetic slices with OpenROAD.
 Each cell is a hand-written CDL schematic (`cells/CELL/CELL.cdl`) and a Magic
 Tcl generator (`cells/CELL/CELL.tcl`). The generators place Magic's own
 SKY130 device generators and draw the row from one template
-(`tech/template.tcl`, explained in `doc/template.rst`). The LEF abstracts in
-`lef/` are generated and committed.
+(`tech/template.tcl`, explained in `doc/template.rst`). The characteriser
+(`char/`, explained in `doc/characterisation.rst`) simulates the extracted
+cells in ngspice and writes the Liberty files and Verilog models.
+
+| View | Files | Made by |
+|---|---|---|
+| LEF | `lef/CELL.lef`, `lef/atpex7t_site.lef` | Magic, from the generated layout |
+| Liberty | `lib/atpex7t__tt_025C_1v80.lib`, `lib/atpex7t__ss_100C_1v60.lib`, `lib/atpex7t__fs_025C_1v80.lib` | `python3 -m char liberty CORNER` |
+| Verilog | `verilog/CELL.v`, with `specify` delays from the tt Liberty | `python3 -m char verilog tt` |
+
+These views are generated and committed, and sign-off checks that each equals
+the one just built.
 
 ## Cells
 
@@ -27,20 +37,20 @@ item, are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell's layout, GDS and LEF into `build/` |
+| `make` | builds every cell's layout, GDS and LEF, extracts the cells and characterises them at tt, ss and fs into `build/` |
 | `make test` | runs the unit tests and sign-off |
-| `make lef` | copies the built LEF over the committed files in `lef/` |
+| `make views` | copies the built LEF, Liberty and Verilog over the committed files |
 
-The build needs Magic, Netgen, KLayout and ngspice on the PATH, and
-`PDK_ROOT` set to a folder holding `sky130A`. `FLOW_HOME` names
-OpenROAD-flow-scripts' `flow` folder.
+The build needs Magic, Netgen, KLayout, ngspice, Icarus Verilog and Python 3
+with NumPy on the PATH, and `PDK_ROOT` set to a folder holding `sky130A`.
+`FLOW_HOME` names OpenROAD-flow-scripts' `flow` folder.
 
 ## Sign-off
 
 The project signs off with the `signoff` command, a tool it needs but does
 not contain. `make test` runs `signoff run signoff/atpex7t.toml`, which
-judges the cells' DRC, abutment, LVS, extraction, LEF, originality and the
-committed views against the locked specification in
+judges the cells' DRC, abutment, LVS, extraction, LEF, originality, logic,
+Liberty, timing arcs and the committed views against the locked specification in
 `signoff/atpex7t.limits.toml`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is an
 item of `signoff/pending`, which CI prints on every run.
