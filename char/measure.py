@@ -111,8 +111,8 @@ class Bench:
                        for port in self.cell.supplies()]
             sources += [f"{self.level(bit):g}*i(vp_{pin})" for pin, bit in state.items()]
             commands = self.hold(state) + ["op", f"let total = -({' + '.join(sources) or '0'})",
-                                           f"echo value leak = $&total"]
-            outputs = self.logic.outputs(state) if self.cell.outputs() else {}
+                                           "echo value leak = $&total"]
+            outputs = self.logic.outputs(state)
             for pin in outputs:
                 commands += [f"let level = v({pin})", f"echo value out_{pin} = $&level"]
             values = session.batch(commands, ["leak"] + [f"out_{pin}" for pin in outputs], where)
@@ -167,7 +167,7 @@ class Bench:
             settle *= 4
         else:
             raise SimulationError(f"{where}: the outputs had not settled after {settle / 4:g} ns")
-        return self.figures(values, arc, loads, start, second, stop), settle
+        return self.figures(values, arc, loads, start, second, stop)
 
     def timing(self, arc, start, second):
         half, lower, upper = (self.vdd * config.DELAY_THRESHOLD, self.vdd * config.SLEW_LOWER,
@@ -269,9 +269,8 @@ class Characteriser:
 
         def transition(slew, load):
             where = f"{bench.cell.name} {arc.name()} grid sizing slew {slew:g} load {load:g}"
-            figures, _ = bench.edges(self.session, arc.pin, arc.partners, state, slew,
-                                     self.loads_with(bench, arc.output, load),
-                                     first_guess(slew, load), where, arc)
+            figures = bench.edges(self.session, arc.pin, arc.partners, state, slew,
+                                  self.loads_with(bench, arc.output, load), first_guess(slew, load), where, arc)
             edges = [figures["up"]["transition"], figures["down"]["transition"]]
             return min(edges), max(edges)
 
@@ -279,8 +278,10 @@ class Characteriser:
 
     def capacitance(self, bench):
         """Rise and fall capacitance of each input, the greatest over its states, pF."""
-        slew = self.slews[len(self.slews) // 2] if self.slews else config.MAX_TRANSITION / 10
-        load = self.loads[len(self.loads) // 2] if self.loads else PROBE_LOADS[0]
+        if self.slews is None:
+            raise TableError(f"{bench.cell.name} comes before any cell with an arc has sized the grid")
+        slew = self.slews[len(self.slews) // 2]
+        load = self.loads[len(self.loads) // 2]
         pins = {}
         for pin in bench.cell.inputs():
             rise, fall = [], []
@@ -290,8 +291,8 @@ class Characteriser:
                 partners = bench.logic.partners(pin, state)
                 where = f"{bench.cell.name} capacitance {pin} from {when(state)}"
                 outputs = {name: load for name in bench.cell.outputs()}
-                figures, _ = bench.edges(self.session, pin, partners, state, slew, outputs,
-                                         first_guess(slew, load), where)
+                figures = bench.edges(self.session, pin, partners, state, slew, outputs,
+                                      first_guess(slew, load), where)
                 rise.append(figures["up"]["charge"] / bench.vdd)
                 fall.append(-figures["down"]["charge"] / bench.vdd)
             pins[pin] = {"rise_capacitance": max(rise), "fall_capacitance": max(fall)}
@@ -309,8 +310,8 @@ class Characteriser:
                         where = (f"{bench.cell.name} {arc.name()} from {when(state)}"
                                  f" slew {slew:g} ns load {load:g} pF")
                         wait = first_guess(slew, load) if settle is None else settle * load / self.loads[j - 1]
-                        figures, _ = bench.edges(self.session, arc.pin, arc.partners, state, slew,
-                                                 self.loads_with(bench, arc.output, load), wait, where, arc)
+                        figures = bench.edges(self.session, arc.pin, arc.partners, state, slew,
+                                              self.loads_with(bench, arc.output, load), wait, where, arc)
                         settle = max(edge["delay"] + 4 * edge["transition"] for edge in figures.values())
                         for edge in figures.values():
                             kind = "rise" if edge["rising"] else "fall"

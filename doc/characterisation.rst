@@ -157,12 +157,14 @@ input slew of 0.1 ns and a load of 4 fF.
      - 46
      - 77
 
-The fs section is slow n and fast p as measured (see the architecture's
-Characterisation section). The fall energy is negative because the rising
-input returns charge to VPWR through the pfet's overlap and channel while the
-output falls without drawing on the supply.
+``doc/hand_calculations.rst`` compares INV_1's input capacitance and one fall
+energy at tt with hand calculations. The fs section is slow n and fast p as
+measured (see the architecture's Characterisation section). The fall energy is
+negative because the rising input returns more charge to VPWR and VPB, through
+the wiring and the pfet's overlap and channel, than the falling output draws
+into the pfet's drain junction.
 
-Each corner took about 13 s of wall time and as much CPU time when run alone
-by ``make -j8`` on an 8-core machine, 9 s of it for loading the model library
-once for INV_1. The CI log prints each cell's time and each corner's wall and
+Each corner took about 13 s of wall time and as much CPU time, with the three
+corners side by side under ``make -j8`` on an 8-core machine. About 9 s of it
+is the loading of the model library for INV_1. The CI log prints each cell's time and each corner's wall and
 CPU time.

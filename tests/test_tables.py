@@ -98,7 +98,7 @@ class FakeBench:
         extra = 0.01 if (state["B"] == 0) == self.first_slow else 0.0
         base = slew + 10 * loads["Y"]
         figure = {"delay": base + extra, "transition": 2 * base + extra, "energy": 0.001}
-        return {"up": dict(figure, rising=False), "down": dict(figure, rising=True)}, wait
+        return {"up": dict(figure, rising=False), "down": dict(figure, rising=True)}
 
 
 class SideStateTest(unittest.TestCase):

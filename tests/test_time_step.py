@@ -35,7 +35,7 @@ class TimeStepTest(unittest.TestCase):
                     figures = {}
                     for name, rule in (("production", PRODUCTION), ("finer", finer)):
                         measure.time_steps = rule
-                        figures[name], _ = bench.edges(session, "A", (), arc.states[0], slew, {"Y": load},
+                        figures[name] = bench.edges(session, "A", (), arc.states[0], slew, {"Y": load},
                                                        measure.first_guess(slew, load), f"{slew} {load}", arc)
                     for edge in ("up", "down"):
                         for kind in ("delay", "transition"):
