@@ -8,6 +8,7 @@ BUILD := build
 
 # Liberty files, one a corner, as the locked limits name them
 LIBERTY_NAMES := $(shell sed -n 's|^lib = \["lib/\(.*\)"\]|\1|p' signoff/atpex7t.limits.toml)
+$(if $(LIBERTY_NAMES),,$(error signoff/atpex7t.limits.toml names no Liberty file))
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/atpex7t_site.lef

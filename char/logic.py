@@ -125,6 +125,14 @@ class Expression:
         return walk(self.tree)
 
 
+def flip(state, pins):
+    """`state` with each of `pins` inverted."""
+    flipped = dict(state)
+    for pin in pins:
+        flipped[pin] = 1 - flipped[pin]
+    return flipped
+
+
 def when(state):
     """A state as a Liberty `when` string, inputs in the order given."""
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
@@ -145,10 +153,7 @@ class Arc:
         self.states = states
 
     def high(self, state):
-        flipped = dict(state)
-        for pin in (self.pin,) + self.partners:
-            flipped[pin] = 1 - flipped[pin]
-        return flipped
+        return flip(state, (self.pin,) + self.partners)
 
     def name(self):
         return f"{self.pin}>{self.output}:{self.sense}"
@@ -187,13 +192,8 @@ class Logic:
         """The fewest other inputs that must flip with `pin` to keep `state` legal."""
         others = [other for other in self.inputs if other != pin]
         for size in range(len(others) + 1):
-            found = []
-            for group in itertools.combinations(others, size):
-                flipped = dict(state)
-                for name in (pin,) + group:
-                    flipped[name] = 1 - flipped[name]
-                if self.is_legal(flipped):
-                    found.append(group)
+            found = [group for group in itertools.combinations(others, size)
+                     if self.is_legal(flip(state, (pin,) + group))]
             if len(found) == 1:
                 return found[0]
             if len(found) > 1:
@@ -211,9 +211,8 @@ class Logic:
                     if state[pin] != 0:
                         continue
                     partners = self.partners(pin, state)
-                    arc = Arc(pin, output, "", partners, [])
                     low = self.outputs(state)[output]
-                    high = self.outputs(arc.high(state))[output]
+                    high = self.outputs(flip(state, (pin,) + partners))[output]
                     if low == high:
                         continue
                     sense = "positive_unate" if high > low else "negative_unate"

@@ -13,7 +13,7 @@ import time
 
 from . import config
 from .cells import read_netlist
-from .logic import when
+from .logic import flip, when
 from .ngspice import SimulationError
 from .tables import Table, TableError, check_load, geometric, reversals, worst
 
@@ -187,9 +187,7 @@ class Bench:
 
     def settled(self, values, pin, partners, state, loads):
         """Whether every output sits at its rail before each edge and at the end."""
-        high = dict(state)
-        for name in (pin,) + tuple(partners):
-            high[name] = 1 - high[name]
+        high = flip(state, (pin,) + tuple(partners))
         for edge, levels in (("up", self.logic.outputs(high)), ("down", self.logic.outputs(state))):
             for output in loads:
                 if abs(values[f"v_{edge}_{output}"] - self.level(levels[output])) > SETTLED * self.vdd:
