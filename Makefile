@@ -16,12 +16,15 @@ NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(LIBERTY_NAMES:%=$(BUILD)/lib/%)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 CHARACTERISER := $(wildcard char/*.py char/*.tcl) cells/cells.tcl signoff/atpex7t.toml signoff/atpex7t.limits.toml
+TT_LIBERTY := $(foreach file,$(LIBERTY),$(if $(findstring __tt_,$(file)),$(file)))
+PLATFORM := $(FLOW_HOME)/platforms/sky130hd
+BLOCK := $(BUILD)/block/allcells
 
-.PHONY: all cells views test unit signoff clean
+.PHONY: all cells block views test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells $(LIBERTY) $(VERILOG)
+all: cells $(LIBERTY) $(VERILOG) block
 
 cells: $(GDS) $(LEF)
 
@@ -51,8 +54,38 @@ $(BUILD)/char/%/results.json: $(NETLISTS) $(CHARACTERISER)
 $(BUILD)/lib/%.lib: $(BUILD)/char/$$(firstword $$(subst _, ,$$(lastword $$(subst __, ,$$*))))/results.json $(LEF)
 	$(PYTHON) -m char liberty $(firstword $(subst _, ,$(lastword $(subst __, ,$*))))
 
-$(VERILOG) &: $(foreach file,$(LIBERTY),$(if $(findstring __tt_,$(file)),$(file))) $(CHARACTERISER)
+$(VERILOG) &: $(TT_LIBERTY) $(CHARACTERISER)
 	$(PYTHON) -m char verilog tt
+
+# The routed block: OpenROAD, then the flow's def2stream.py merging the cells' GDS.
+block: $(BLOCK)/allcells.gds $(BLOCK)/allcells.png
+
+$(BLOCK)/allcells.odb $(BLOCK)/allcells.def &: block/flow.tcl $(wildcard block/allcells/*) tech/template.tcl $(LEF) $(TT_LIBERTY)
+	@mkdir -p $(BLOCK)
+	@start=$$(date +%s); \
+	BLOCK_CONFIG=block/allcells/config.tcl BLOCK_OUT=$(BLOCK) \
+	BLOCK_LEFS="$(BUILD)/lef/atpex7t_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)" BLOCK_LIBERTY=$(TT_LIBERTY) \
+	  openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -20 $(BLOCK)/flow.log; exit 1; }; \
+	grep '^flow:' $(BLOCK)/flow.log; \
+	echo "time: block flow $$(( $$(date +%s) - start )) s"
+
+# KLayout's technology with our LEFs; DEF reads them relative to the DEF's folder.
+$(BLOCK)/klayout.lyt: $(PLATFORM)/sky130hd.lyt $(LEF)
+	@mkdir -p $(BLOCK)
+	$(PYTHON) $(FLOW_HOME)/util/generate_klayout_tech.py --template $(PLATFORM)/sky130hd.lyt --output $@ \
+	  --lef-files $(PLATFORM)/lef/sky130_fd_sc_hd.tlef $(BUILD)/lef/atpex7t_site.lef $(CELLS:%=$(BUILD)/lef/%.lef) \
+	  --reference-dir $(BLOCK)
+
+$(BLOCK)/allcells.gds: $(BLOCK)/allcells.def $(BLOCK)/klayout.lyt $(GDS)
+	@start=$$(date +%s); \
+	klayout -zz -rd design_name=allcells -rd in_def=$(BLOCK)/allcells.def -rd in_files="$(GDS)" \
+	  -rd seal_file="" -rd out_file=$@ -rd tech_file=$(BLOCK)/klayout.lyt -rd layer_map="" \
+	  -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK)/gds.log 2>&1 || { cat $(BLOCK)/gds.log; exit 1; }; \
+	if grep -q ERROR $(BLOCK)/gds.log || [ ! -s $@ ]; then cat $(BLOCK)/gds.log; rm -f $@; exit 1; fi; \
+	echo "time: block GDS $$(( $$(date +%s) - start )) s"
+
+$(BLOCK)/allcells.png: $(BLOCK)/allcells.gds block/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PLATFORM)/sky130hd.lyp -r block/picture.py
 
 # Refresh the committed views from the build (sign-off checks they are equal).
 views: all
@@ -62,7 +95,7 @@ views: all
 
 test: unit signoff
 
-unit: $(NETLISTS)
+unit: $(NETLISTS) $(BLOCK)/allcells.def
 	tclsh tests/all.tcl
 	$(PYTHON) tests/run.py
 

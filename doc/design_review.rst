@@ -26,8 +26,8 @@ Plan review
        with a mid-row contact, 0.615 um without, 0.77 um pfet (see
        ``doc/template.rst``).
      - ``tests/template.test`` (diffusion-edge, finger-limits); sign-off
-       ``abutment`` and ``drc``. The routed block's ``drc`` waits for the
-       block flow (``atpex7t:routed``).
+       ``abutment`` and ``drc``, and sign-off ``routed`` on the flipped rows
+       of ``block/allcells``.
    * - DR2
      - high
      - hvtp grown round each gate ends 0.11 um from a flipped row's hvtp
@@ -49,8 +49,9 @@ Plan review
        gets no PDN via1.
      - Rail window 0.26 to 0.48 um derived in the template, rail 0.40 um.
      - ``tests/template.test`` (rail-width-below at 0.255 um,
-       rail-width-above at 0.485 um, rail-chosen-outside); the routed
-       block waits for the block flow (``atpex7t:routed``).
+       rail-width-above at 0.485 um, rail-chosen-outside); sign-off
+       ``routed`` on ``block/allcells``, whose PDN puts via1 on every
+       0.40 um rail.
    * - DR5
      - high
      - Static currents of 11 to 12 pA were ngspice's default gmin, not

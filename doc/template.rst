@@ -59,6 +59,11 @@ distance less the TAP's half width, rounded down to whole sites. By hand::
 
 A pitch of 33 sites (15.18 um) is rejected.
 
+The block flow hands this pitch to OpenROAD's ``tapcell``, which places the
+staggered pattern in the inner rows and a TAP every pitch in the first and
+last rows, twice the density that this derivation asks there. The pattern is
+drawn out in ``doc/block.rst``.
+
 Vertical budget
 ---------------
 

@@ -19,7 +19,10 @@ cells in ngspice and writes the Liberty files and Verilog models.
 | Verilog | `verilog/CELL.v`, with `specify` delays from the tt Liberty | `python3 -m char verilog tt` |
 
 These views are generated and committed, and sign-off checks that each equals
-the one just built.
+the one just built. The block flow (`block/flow.tcl`, explained in
+`doc/block.rst`) places and routes `block/allcells`, a small block of every
+row cell, with OpenROAD on the sky130hd technology, and sign-off runs DRC and
+LVS on its GDS.
 
 ## Cells
 
@@ -37,12 +40,13 @@ item, are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell's layout, GDS and LEF, extracts the cells and characterises them at tt, ss and fs into `build/` |
+| `make` | builds every cell's layout, GDS and LEF, extracts the cells, characterises them at tt, ss and fs, and places and routes the block, all into `build/` |
+| `make block` | places and routes the block and draws it into `build/block/allcells/allcells.png` |
 | `make test` | runs the unit tests and sign-off |
 | `make views` | copies the built LEF, Liberty and Verilog over the committed files |
 
-The build needs Magic, Netgen, KLayout, ngspice, Icarus Verilog and Python 3
-with NumPy on the PATH, and `PDK_ROOT` set to a folder holding `sky130A`.
+The build needs Magic, Netgen, KLayout, ngspice, OpenROAD, Icarus Verilog and
+Python 3 with NumPy on the PATH, and `PDK_ROOT` set to a folder holding `sky130A`.
 `FLOW_HOME` names OpenROAD-flow-scripts' `flow` folder.
 
 ## Sign-off
@@ -50,7 +54,8 @@ with NumPy on the PATH, and `PDK_ROOT` set to a folder holding `sky130A`.
 The project signs off with the `signoff` command, a tool it needs but does
 not contain. `make test` runs `signoff run signoff/atpex7t.toml`, which
 judges the cells' DRC, abutment, LVS, extraction, LEF, originality, logic,
-Liberty, timing arcs and the committed views against the locked specification in
+Liberty, timing arcs, the routed block and the committed views against the
+locked specification in
 `signoff/atpex7t.limits.toml`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is an
 item of `signoff/pending`, which CI prints on every run.
