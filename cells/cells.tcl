@@ -9,6 +9,11 @@ set cells {
         pins {A input Y output}
         function {Y "!A"}
     }
+    PTNAND2_1 {
+        ports {A B VGND VNB VPB VPWR Y}
+        pins {A input B input Y output}
+        function {Y "!(A&B)"}
+    }
     TAP {
         ports {VGND VPWR}
         pins {}

@@ -28,6 +28,10 @@ MAX_TRANSITION = 1.5
 GRID_POINTS = 7
 LOAD_RANGE = 256
 
+# Truncation error of the characteriser's transients, as tight as in
+# sign-off's arc runs; the [spice] options come first and are not changed.
+TRANSIENT_OPTIONS = "trtol=0.15 chgtol=1e-16"
+
 # Supply and body ports: which rail each sits on.
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -94,3 +98,30 @@ def models():
     if not os.path.isfile(path):
         raise ConfigError(f"no model library {path}")
     return path
+
+
+def model_section(process, path=None):
+    """The lines of the model library's section for `process`, with absolute includes.
+
+    ngspice takes about 9 s to load a section through `.lib`, and 20 s more at
+    each later `source` in the same session, so decks carry the section's
+    own lines instead, as sign-off's decks do.
+    """
+    path = path or models()
+    folder = os.path.dirname(os.path.abspath(path))
+    lines, inside = [], False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == process:
+                inside = True
+            elif len(words) == 2 and words[0].lower() == ".endl" and words[1] == process:
+                if not lines:
+                    raise ConfigError(f"{path}: section {process} is empty")
+                return lines
+            elif inside and words and words[0].lower() == ".include":
+                target = line.split(None, 1)[1].strip().strip('"')
+                lines.append(f'.include "{os.path.join(folder, target)}"')
+            elif inside and words and not words[0].startswith("*"):
+                lines.append(line.rstrip("\n"))
+    raise ConfigError(f"{path} has no section {process}" if not inside else f"{path}: section {process} has no end")

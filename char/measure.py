@@ -74,9 +74,9 @@ class Bench:
         has_devices = read_netlist(cell, netlist)
         lines = [f"* {cell.name} at {corner.name}, written by the characteriser"]
         if has_devices:
-            lines.append(f'.lib "{config.models()}" {corner.process}')
+            lines += config.model_section(corner.process)
         lines += [f'.include "{os.path.abspath(netlist)}"',
-                  f".options {options}",
+                  f".options {options} {config.TRANSIENT_OPTIONS}",
                   f".temp {corner.temp:g}"]
         for port in cell.supplies():
             level = self.vdd if config.SUPPLIES[port] == "vdd" else 0
@@ -134,9 +134,30 @@ class Bench:
         Returns for each edge (up, down): the input's charge, the supplies'
         energy less leakage, and with `arc` the output's delay and transition.
         """
+        values, times = self.transient(session, pin, partners, state, slew, loads, settle, where)
+        start, second, stop = times
+
+        # Figures of the settled transient
+        commands, names = [f"echo point {where}"], []
+        for edge, (begin, end) in (("up", (start, second)), ("down", (second, stop))):
+            commands += [
+                f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.6g}n to={end:.6g}n",
+                f"meas tran i_{edge} find i(vp_{pin}) at={end:.6g}n",
+                f"meas tran e_{edge} integ supply from={begin:.6g}n to={end:.6g}n",
+                f"meas tran p_{edge} find supply at={end:.6g}n"]
+            names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
+        if arc:
+            commands += self.timing(arc, start, second)
+            names += ["d_up", "s_up", "d_down", "s_down"]
+        commands += [f"echo value {name} = ${'&'}{name}" for name in names]
+        values = session.batch(commands, names, where)
+        return self.figures(values, arc, loads, start, second, stop)
+
+    def transient(self, session, pin, partners, state, slew, loads, settle, where):
+        """Run the edges with waits growing until the outputs settle; give the times used, ns."""
         start = 0.02 + 0.1 * slew
-        step, limit = time_steps(slew, settle)
         for attempt in range(SETTLE_TRIES):
+            step, limit = time_steps(slew, settle)
             second = start + slew + settle
             stop = second + slew + settle
             commands = [f"echo point {where}"] + self.hold(state)
@@ -146,28 +167,17 @@ class Bench:
             for output, load in loads.items():
                 commands.append(f"alter cl_{output} = {load * 1e-12:.6g}")
             commands += [f"tran {step:.4g}n {stop + step:.6g}n 0 {limit:.4g}n", self.power()]
-            names = []
-            for edge, (begin, end) in (("up", (start, second)), ("down", (second, stop))):
-                commands += [
-                    f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.6g}n to={end:.6g}n",
-                    f"meas tran i_{edge} find i(vp_{pin}) at={end:.6g}n",
-                    f"meas tran e_{edge} integ supply from={begin:.6g}n to={end:.6g}n",
-                    f"meas tran p_{edge} find supply at={end:.6g}n"]
-                names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
+            levels = []
+            for edge, end in (("up", second), ("down", stop)):
                 for output in loads:
                     commands.append(f"meas tran v_{edge}_{output} find v({output}) at={end:.6g}n")
-                    names.append(f"v_{edge}_{output}")
-            if arc:
-                commands += self.timing(arc, start, second)
-                names += ["d_up", "s_up", "d_down", "s_down"]
-            commands += [f"echo value {name} = ${'&'}{name}" for name in names]
-            values = session.batch(commands, names, where)
+                    levels.append(f"v_{edge}_{output}")
+            commands += [f"echo value {name} = ${'&'}{name}" for name in levels]
+            values = session.batch(commands, levels, where)
             if self.settled(values, pin, partners, state, loads):
-                break
+                return values, (start, second, stop)
             settle *= 4
-        else:
-            raise SimulationError(f"{where}: the outputs had not settled after {settle / 4:g} ns")
-        return self.figures(values, arc, loads, start, second, stop)
+        raise SimulationError(f"{where}: the outputs had not settled after {settle / 4:g} ns")
 
     def timing(self, arc, start, second):
         half, lower, upper = (self.vdd * config.DELAY_THRESHOLD, self.vdd * config.SLEW_LOWER,
@@ -215,10 +225,10 @@ class Bench:
 def time_steps(slew, settle):
     """Print step and largest time step of a transient with a wait of `settle`, ns.
 
-    The largest step follows the output edge, whose wait is a few of its
-    transitions, and is never finer than a fortieth of the input ramp.
+    Within these, the tight truncation error of TRANSIENT_OPTIONS sets the
+    step, so that it follows an output edge much faster than its input.
     """
-    return slew / 10, min(max(slew / 40, settle / 1000), settle / 400)
+    return slew / 10, max(slew / 10, settle / 100)
 
 
 def first_guess(slew, load):
@@ -302,15 +312,21 @@ class Characteriser:
             tables = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
             for state in arc.states:
                 values = {key: [[0.0] * len(self.loads) for _ in self.slews] for key in tables}
+                row_start = None
                 for i, slew in enumerate(self.slews):
                     settle = None
                     for j, load in enumerate(self.loads):
                         where = (f"{bench.cell.name} {arc.name()} from {when(state)}"
                                  f" slew {slew:g} ns load {load:g} pF")
-                        wait = first_guess(slew, load) if settle is None else settle * load / self.loads[j - 1]
+                        if settle is not None:
+                            wait = settle * load / self.loads[j - 1]
+                        else:
+                            wait = max(first_guess(slew, load), row_start or 0.0)
                         figures = bench.edges(self.session, arc.pin, arc.partners, state, slew,
                                               self.loads_with(bench, arc.output, load), wait, where, arc)
                         settle = max(edge["delay"] + 4 * edge["transition"] for edge in figures.values())
+                        if j == 0:
+                            row_start = settle
                         for edge in figures.values():
                             kind = "rise" if edge["rising"] else "fall"
                             values[f"cell_{kind}"][i][j] = edge["delay"]

@@ -108,8 +108,9 @@ Second review
 -------------
 
 A second reading of the plan raised four cases. Each held for the plan as
-written. None of the parts it concerns is built yet, so each is recorded
-here as a rule for that part and stands under the part's pending row.
+written and is recorded here as a rule for its part. The last column names
+the bench and rows that cover a case whose part is built, and otherwise the
+part's pending row.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +119,7 @@ here as a rule for that part and stands under the part's pending row.
    * - Case
      - Failing case
      - Rule for the part
-     - Pending under
+     - Covered by, or pending under
    * - 1
      - The restorer row holds B low from an ideal source. In a block the
        driver's pull-down is in series with the pass nfet, and a weak
@@ -126,8 +127,9 @@ here as a rule for that part and stands under the part's pending row.
      - The restorer bench drives B from the extracted library output with
        the weakest pull-down, at every CI corner, and adds a transient in
        which B falls and Y must rise.
-     - ``atpex7t:spec:restorer_pull``, ``study:restorer_range``,
-       ``study:pass_input_driver``
+     - ``benches/restorer.sp`` with rows ``restorer_pull`` and
+       ``restorer_flip``, and ``studies/restorer.py range``. The driver
+       study is pending under ``study:pass_input_driver``.
    * - 2
      - DCVSLSUM's outputs are its cross-coupled nodes, so the delay of one
        output depends on the load of the other, which its tables cannot
@@ -153,8 +155,9 @@ here as a rule for that part and stands under the part's pending row.
 Later findings
 --------------
 
-Two findings of a later reading of the plan, L3 and L4, concern the
-characteriser and are covered by it.
+The later readings of the plan raised S5 and L1 to L4 (S1 to S4 appear
+above as the second review's cases 1 to 4). The rows below are those now
+covered by a bench, a spec row or a test.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +168,30 @@ characteriser and are covered by it.
      - Failing case
      - Fix
      - Covered by
+   * - S1
+     - high
+     - The restorer row held B low from an ideal source, so a weak driver
+       in series with the pass nfet could leave x above VDD/2.
+     - The restorer bench drives B from the extracted INV_1, and the
+       ``restorer_flip`` row times Y's rise from the driver's edge.
+     - ``benches/restorer.sp``, rows ``restorer_pull`` and
+       ``restorer_flip`` at tt, ss and fs.
+   * - S5
+     - high
+     - At a DC operating point the restorer-less PTNAND2 draws the same
+       current as the good one, so a static-current test there misses the
+       deleted restorer.
+     - The static-current bench runs a transient and averages from 0.5 to
+       1 us after the last input edge.
+     - ``benches/static_current.sp``, row ``static_current``, and the
+       ``ptnand2_no_restorer`` fault.
+   * - L1
+     - high
+     - With trapezoidal integration the averaged supply current rings by
+       microamps, and the good cell fails the static-current limit.
+     - ``gmin=1e-15 method=gear`` in the locked ``[spice] options``.
+     - ``tests/test_restorer_study.py``
+       (``test_restored_state_agrees_with_an_operating_point``).
    * - L3
      - medium
      - Leakage over every input state includes DCVSLSUM's states where both

@@ -157,15 +157,50 @@ proc draw::track {k} {
     return [expr {[dict get $T li_tracks_offset] + $k * [dict get $T site_width]}]
 }
 
-# Poly contact centred at (x, y) with its poly pad, taller than wide.
-proc draw::poly_contact {x y} {
+# Half width and half height of the poly pad that draw::poly_contact draws.
+proc draw::pad_half {} {
     set rules $template::rules
     set half [expr {[template::value $rules licon_size] / 2.0}]
-    set end [template::value $rules polycon_poly_end]
     set side 0.05
-    rect poly [expr {$x - $half - $side}] [expr {$y - $half - $end}] \
-        [expr {$x + $half + $side}] [expr {$y + $half + $end}]
+    return [list [expr {$half + $side}] [expr {$half + [template::value $rules polycon_poly_end]}]]
+}
+
+# Poly contact centred at (x, y) with its poly pad, taller than wide.
+proc draw::poly_contact {x y} {
+    set half [expr {[template::value $template::rules licon_size] / 2.0}]
+    lassign [pad_half] width height
+    rect poly [expr {$x - $width}] [expr {$y - $height}] [expr {$x + $width}] [expr {$y + $height}]
     rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Remove the diffusion contact that draw::fet drew in column x, with its
+# li1, and fill the diffusion from y1 to y2 again.  Type is ndiff or pdiff.
+# A source joined to a neighbour's contact by diffusion needs none of its own.
+proc draw::drop_contact {type x y1 y2} {
+    set rules $template::rules
+    set half [expr {[template::value $rules licon_size] / 2.0}]
+    set end [template::value $rules li_licon_end]
+    box_um [expr {$x - $half}] [expr {$y1 - $end}] [expr {$x + $half}] [expr {$y2 + $end}]
+    erase [dict get {ndiff ndc pdiff pdc} $type]
+    erase locali
+    rect $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# A met1 jumper on the met1 track at y, from an mcon at x1 to one at x2.
+# Each mcon gets a pad as tall as the L1M1_PR pad and long enough for m1.5,
+# and a wire of the least met1 width (m1.1) joins them, so that the router
+# keeps its vias on the neighbouring tracks.
+proc draw::jumper {y x1 x2} {
+    set rules $template::rules
+    set half [expr {[template::value $rules li_width] / 2.0}]
+    set cover [expr {[template::value $rules l1m1_pad_height] / 2.0}]
+    set end [expr {$half + [template::value $rules mcon_met1_end]}]
+    set wire [expr {[template::value $rules met1_width] / 2.0}]
+    foreach x [list $x1 $x2] {
+        rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect metal1 [expr {$x - $end}] [expr {$y - $cover}] [expr {$x + $end}] [expr {$y + $cover}]
+    }
+    rect metal1 $x1 [expr {$y - $wire}] $x2 [expr {$y + $wire}]
 }
 
 # A tap diffusion centred on x with its contact and li1 to the nearer rail.
@@ -198,7 +233,14 @@ proc draw::tap {type x} {
     rect locali [expr {$x - $half}] $li_y1 [expr {$x + $half}] $li_y2
 }
 
-# A port label over the given rectangle.
+# A plain label, so that extraction names an inner node after it.
+proc draw::net_label {name layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# A port label over the given rectangle.  Magic makes the port from the one
+# label wholly inside the box, so no other label may lie wholly inside it.
 proc draw::port_label {name layer x1 y1 x2 y2 direction use} {
     box_um $x1 $y1 $x2 $y2
     label $name c $layer

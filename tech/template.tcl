@@ -12,7 +12,9 @@ namespace eval template {
         met1_offset       {0.17   "sky130hd tech LEF, met1 OFFSET"}
         li1_pitch         {0.46   "sky130hd tech LEF, li1 PITCH (vertical)"}
         li1_offset        {0.23   "sky130hd tech LEF, li1 OFFSET (vertical)"}
+        met1_width        {0.14   "m1.1"}
         met1_spacing      {0.14   "m1.2"}
+        mcon_met1_end     {0.06   "m1.5"}
         met1_current      {2.8    "sky130hd tech LEF, met1 DCCURRENTDENSITY AVERAGE (mA/um at 90 C)"}
         via1_width        {0.15   "via.1a"}
         via1_enclosure    {0.055  "via.4a"}

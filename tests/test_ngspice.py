@@ -90,6 +90,22 @@ class ConfigTest(unittest.TestCase):
         with self.assertRaisesRegex(config.ConfigError, "no file"):
             config.load("tests/cases/no_such_config.toml")
 
+    def test_model_section(self):
+        lines = config.model_section("tt")
+        includes = [line for line in lines if line.startswith(".include")]
+        self.assertTrue(includes)
+        for line in includes:
+            self.assertTrue(os.path.isfile(line.split(None, 1)[1].strip('"')), line)
+        self.assertIn(".param corner_factor=1", lines)
+
+    def test_model_section_missing(self):
+        with self.assertRaisesRegex(config.ConfigError, "has no section xx"):
+            config.model_section("xx")
+
+    def test_model_section_without_end(self):
+        with self.assertRaisesRegex(config.ConfigError, "section tt has no end"):
+            config.model_section("tt", "tests/cases/models_unended.spice")
+
 
 if __name__ == "__main__":
     unittest.main()

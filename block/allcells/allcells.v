@@ -1,9 +1,9 @@
 // allcells: every row cell that exists, in a small block with real ports.
 // TAP and FILL_1 are placed by the flow.
-module allcells (a, b, y, z);
+module allcells (a, b, w, y, z);
     input a, b;
-    output y, z;
-    wire a_n, a_p, b_n, b_p, y_n;
+    output w, y, z;
+    wire a_n, a_p, b_n, b_p, w_n, y_n;
 
     INV_1 a_invert (.A(a), .Y(a_n));
     INV_1 a_restore (.A(a_n), .Y(a_p));
@@ -12,4 +12,6 @@ module allcells (a, b, y, z);
     INV_1 y_drive (.A(a_p), .Y(y_n));
     INV_1 y_out (.A(y_n), .Y(y));
     INV_1 z_out (.A(b_p), .Y(z));
+    PTNAND2_1 w_nand (.A(a_p), .B(b_p), .Y(w_n));
+    INV_1 w_out (.A(w_n), .Y(w));
 endmodule
