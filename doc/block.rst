@@ -87,15 +87,15 @@ and the ``routed`` check of ``signoff run`` after it.
    * - Die
      - 55.20 um by 28.56 um
    * - Cells
-     - 7 INV_1, 10 TAP and 737 FILL_1
+     - 8 INV_1, 1 PTNAND2_1, 10 TAP and 726 FILL_1
    * - Utilisation
-     - 2.7 % of the core in INV_1, 4.0 % with the TAPs
+     - 4.2 % of the core in logic cells, 5.5 % with the TAPs
    * - Routed wirelength
-     - 34 um, 11 um on met1 and 23 um on met2
+     - 74 um, 17 um on met1 and 56 um on met2
    * - Detailed router violations
      - 0
    * - Flow time
-     - about 1 s in OpenROAD and 4 s for the GDS
+     - about 2 s in OpenROAD and 4 s for the GDS
    * - Sign-off ``routed``
-     - the block uses FILL_1, INV_1 and TAP as now drawn, LVS matches 14
-       devices, and Magic's and KLayout's DRC find no violation
+     - the block uses FILL_1, INV_1, PTNAND2_1 and TAP as now drawn, LVS
+       matches 23 devices, and Magic's and KLayout's DRC find no violation

@@ -11,13 +11,18 @@ Design
 
 One ngspice session runs for each corner, and ``make -j`` runs the three CI
 corners side by side. Python drives the session through a pipe. Each cell's
-deck loads ``libs.tech/combined/sky130.lib.spice`` at the corner's section,
-includes the extracted netlist and sets the options of ``[spice] options`` in
-the locked limits file (``gmin=1e-15 method=gear``). The session sources the
-deck, measures the cell with ``alter``, ``op``, ``tran`` and ``meas``, and
-removes it with ``remcirc`` before the next cell, so that each transient solves
-one small cell. A cell without transistors (TAP, FILL_1) is simulated without
-the model library.
+deck carries the lines of the corner's section of
+``libs.tech/combined/sky130.lib.spice``, includes the extracted netlist and
+sets the options of ``[spice] options`` in the locked limits file
+(``gmin=1e-15 method=gear``). The session sources the deck, measures the cell
+with ``alter``, ``op``, ``tran`` and ``meas``, and removes it with ``remcirc``
+before the next cell, so that each transient solves one small cell. A cell
+without transistors (TAP, FILL_1) is simulated without the models.
+
+The section's lines stand in the deck, as in sign-off's own decks, because
+ngspice 45 takes about 9 s to load a section through ``.lib`` and 20 s more
+at each later ``source`` in the same session. With the lines in the deck a
+cell loads in under half a second.
 
 Pins, directions, functions and any ``legal`` expression come from the cell
 table ``cells/cells.tcl``, which ``char/cell_table.tcl`` prints for Python.
@@ -94,13 +99,16 @@ a netlist whose ports differ from the table, an ngspice error, a failed
 measure, a value line that does not read as a number or a value that never
 came stops the characteriser with the cell, arc and grid point named.
 
-The print step of each transient is a tenth of the input ramp. Its largest
-step is a fortieth of the ramp or a thousandth of the wait, whichever is
-longer, and never more than a four-hundredth of the wait.
-``tests/test_time_step.py`` runs INV_1 at tt again at the grid's four corners
-and its middle with time steps ten times finer and requires each delay and
-transition to agree within 1 %, or 0.5 ps where that is more. In the run of
-this tree no figure moved by more than 0.61 ps or 0.43 %.
+The print step of each transient is a tenth of the input ramp, and its
+largest step is a tenth of the ramp or a hundredth of the wait, whichever is
+longer. Within that the step follows the truncation error, which is set as
+tight as in sign-off's arc runs (``trtol=0.15 chgtol=1e-16``), so that it
+shortens in an output edge much faster than its input. PTNAND2_1's output
+rises in about 60 ps from a 1.5 ns input, when the restorer lets go.
+``tests/test_time_step.py`` runs points of INV_1 and PTNAND2_1 at tt again
+with steps ten times finer and requires each delay and transition to agree
+within 1 %, or 0.5 ps where that is more. In the run of this tree no figure
+moved by more than 0.55 %.
 
 Verilog
 -------
@@ -114,10 +122,10 @@ greater over the path's timing groups. Supply ports appear when
 Results
 -------
 
-INV_1's figures below are interpolated in the committed Liberty files at an
+The figures below are interpolated in the committed Liberty files at an
 input slew of 0.1 ns and a load of 4 fF.
 
-.. list-table::
+.. list-table:: INV_1
    :header-rows: 1
 
    * - Figure
@@ -125,7 +133,7 @@ input slew of 0.1 ns and a load of 4 fF.
      - ss, 1.60 V, 100 C
      - fs, 1.80 V, 25 C
    * - Rise delay (ps)
-     - 83.3
+     - 83.4
      - 109.8
      - 72.0
    * - Fall delay (ps)
@@ -133,12 +141,12 @@ input slew of 0.1 ns and a load of 4 fF.
      - 63.8
      - 52.9
    * - Rise transition (ps)
-     - 116.9
-     - 164.9
-     - 100.6
+     - 117.2
+     - 165.3
+     - 100.8
    * - Fall transition (ps)
-     - 54.0
-     - 74.5
+     - 54.1
+     - 74.7
      - 58.0
    * - Input capacitance (fF)
      - 2.21
@@ -149,13 +157,45 @@ input slew of 0.1 ns and a load of 4 fF.
      - 4.09 and 3.58
      - 0.016 and 3.05
    * - Rise and fall internal energy (fJ)
-     - 5.74 and -0.82
-     - 4.70 and -0.49
-     - 6.11 and -1.08
+     - 5.73 and -0.83
+     - 4.69 and -0.49
+     - 6.09 and -1.08
    * - Largest load (fF)
      - 64
      - 46
-     - 77
+     - 76
+
+.. list-table:: PTNAND2_1
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.80 V, 25 C
+     - ss, 1.60 V, 100 C
+     - fs, 1.80 V, 25 C
+   * - Rise delay from A and from B (ps)
+     - 201 and 132
+     - 306 and 185
+     - 188 and 131
+   * - Fall delay from A and from B (ps)
+     - 324 and 274
+     - 1010 and 946
+     - 952 and 898
+   * - Rise and fall transition (ps)
+     - 140 and 387
+     - 198 and 1214
+     - 122 and 905
+   * - Input capacitance, A and B (fF)
+     - 2.95 and 6.80
+     - 2.87 and 6.43
+     - 2.94 and 7.69
+   * - Mean leakage (pW)
+     - 5.92
+     - 10.8
+     - 6.70
+   * - Largest load (fF)
+     - 38.6
+     - 6.5
+     - 14.5
 
 ``doc/hand_calculations.rst`` compares INV_1's input capacitance and one fall
 energy at tt with hand calculations. The fs section is slow n and fast p as
@@ -164,7 +204,13 @@ negative because the rising input returns more charge to VPWR and VPB, through
 the wiring and the pfet's overlap and channel, than the falling output draws
 into the pfet's drain junction.
 
-Each corner took about 13 s of wall time and as much CPU time, with the three
-corners side by side under ``make -j8`` on an 8-core machine. About 9 s of it
-is the loading of the model library for INV_1. The CI log prints each cell's time and each corner's wall and
-CPU time.
+PTNAND2_1's output falls slowly. Through MPASS a rising x reaches only VDD
+less an nfet threshold, about 1.0 V at ss, so MNY conducts weakly until Y
+has fallen far enough to turn the restorer on. At ss its fall delay is 15
+times INV_1's and its largest load 6.5 fF. B's capacitance is that of its
+worst state, with MPASS conducting and x behind it.
+
+Each corner took about 11 s of wall time and as much CPU time, with the three
+corners side by side under ``make -j8`` on an 8-core machine. INV_1 took
+2.5 s of it and PTNAND2_1 9 s. The CI log prints each cell's time and each
+corner's wall and CPU time.

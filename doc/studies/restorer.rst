@@ -1,0 +1,249 @@
+PTNAND2_1 and its restorer
+==========================
+
+PTNAND2_1 is the pass-transistor NAND of Problem Set 2 Solutions, Problem 4
+(a) to (c), re-sized for SKY130. This page gives the cell, the sign-off
+benches that hold its restorer to the specification, and the studies that
+chose the restorer.
+
+Cell
+----
+
+An nfet pass network sets x = A & B, and an output inverter gives Y = !x.
+MPASS passes B to x while A is high, and MLOW pulls x low while A is low,
+its gate driven by an inner inverter. A high x reaches only VDD less an nfet
+threshold through MPASS, so the output inverter's pfet would conduct. The
+restorer MREST, a pfet from VPWR to x gated by Y, lifts x to VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Width (um)
+     - Between
+     - Gate
+   * - MNA, MPA
+     - nfet_01v8, pfet_01v8_hvt
+     - 0.42, 0.42
+     - a_n and VGND, a_n and VPWR
+     - A
+   * - MPASS
+     - nfet_01v8
+     - 0.54
+     - x and B
+     - A
+   * - MLOW
+     - nfet_01v8
+     - 0.54
+     - x and VGND
+     - a_n
+   * - MNY, MPY
+     - nfet_01v8, pfet_01v8_hvt
+     - 0.54, 0.77
+     - Y and VGND, Y and VPWR
+     - x
+   * - MREST
+     - pfet_01v8_hvt
+     - 0.42
+     - x and VPWR
+     - Y
+
+All gates are 0.15 um long. B enters on MPASS's diffusion. The cell is 8
+sites wide (3.68 um), an area of 8.7584 um2 against 3.75 um2 for
+sky130_fd_sc_hd nand2_1. Its n row holds one diffusion strip for MNA, MLOW
+and MPASS and another for MNY, its p row holds MPA, MREST and MPY, and x
+crosses to the output inverter's gate on one met1 jumper. Nodes x and a_n
+carry labels, so the extracted netlist names them and benches can probe
+them.
+
+Benches
+-------
+
+Sign-off runs both benches at every CI corner on the extracted netlists.
+
+``benches/restorer.sp`` holds Y low with a source and lets one pull path at
+a time fight the restorer at an operating point: MPASS with B pulled low by
+the extracted INV_1, and MLOW alone. Its figure ``x_fraction`` is the higher
+x over VDD. In a transient A is high, B's INV_1 driver pulls B low, and
+``flip_ns`` runs from the driver's input edge to Y past 90 % of VDD.
+
+``benches/static_current.sp`` raises the inputs of one PTNAND2_1 a state at
+10 ns and averages each cell's supply current from 0.5 to 1 us after that
+edge. Its figure ``ratio`` is the worst state's current over the mean of
+INV_1's two states in the same deck. A transient is needed because at an
+operating point the pass nfet's subthreshold current lifts x to VDD and
+hides a missing restorer.
+
+The figures below are those of ``signoff run signoff/atpex7t.toml`` on this
+tree. The x levels come from the flip transient before and after B falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - x_fraction (limit 0.5)
+     - flip_ns (limit 1.0)
+     - ratio (limit 10)
+     - x high and low (V)
+   * - tt, 1.80 V, 25 C
+     - 0.121
+     - 0.200
+     - 5.97
+     - 1.80 and 0.00
+   * - ss, 1.60 V, 100 C
+     - 0.122
+     - 0.309
+     - 2.59
+     - 1.60 and 0.00
+   * - fs, 1.80 V, 25 C
+     - 0.188
+     - 0.216
+     - 6.19
+     - 1.80 and 0.00
+
+In every case the path through MPASS and the INV_1 driver is the worse one.
+``ptnand2_no_restorer`` in ``tests/faults/`` deletes MREST from the
+generator and the schematic, and sign-off's ``faults`` check catches it
+through the static-current row, with a ratio of 305,000 at fs.
+
+Studies
+-------
+
+``studies/restorer.py`` works on copies of ``build/extracted/PTNAND2_1.spice``.
+It finds MREST by its terminals, sets its width (scaling its drain and
+source areas and perimeters as for one finger) or deletes it, and runs the
+benches' own circuits in one ngspice session per corner. sf (fast n, slow p
+as measured) is taken at 1.80 V and 25 C as the plan's corner table gives
+it.
+
+Width range
+~~~~~~~~~~~
+
+``python3 studies/restorer.py range`` sweeps MREST from 0.42 um in 0.05 um
+steps and reports the widest width before either restorer row fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Widths that hold both rows (um)
+     - x_fraction at the widest
+     - flip_ns at the widest
+   * - tt
+     - 0.42 to 1.12
+     - 0.477
+     - 0.517
+   * - ss
+     - 0.42 to 0.92
+     - 0.460
+     - 0.743
+   * - fs
+     - 0.42 to 0.77
+     - 0.464
+     - 0.371
+   * - sf
+     - 0.42 to 1.47
+     - 0.442
+     - 0.625
+
+One step wider, the pull row fails on the MPASS path at tt, ss and fs, the
+flip row at ss, and the flip row alone at sf, where Y takes 1.16 ns to rise.
+The narrowest pfet, 0.42 um, is shipped. It leaves a width margin of 1.8 at
+fs, the tightest corner.
+
+Restorer by hand
+~~~~~~~~~~~~~~~~
+
+``python3 studies/restorer.py hand`` fits k' and Vt of the square law in the
+linear region to a DC sweep of the gate from 0.7 VDD to VDD at VDS = VDD/2,
+for a 0.54 um nfet_01v8 and a 0.42 um pfet_01v8_hvt. With MLOW alone against
+MREST, both in the linear region at x = VDD/2, the widest restorer is::
+
+    W_rest = W_low k'n ((VDD - Vtn) VDD/2 - VDD^2/8) / (k'p ((VDD - |Vtp|) VDD/2 - VDD^2/8))
+
+The simulated limit is the width, found by bisection, at which the same
+single-nfet case puts x at VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k'n (uA/V2)
+     - Vtn (V)
+     - k'p (uA/V2)
+     - Vtp (V)
+     - Hand limit (um)
+     - Simulated limit (um)
+     - Hand over simulated
+   * - tt
+     - 71.8
+     - 0.446
+     - 24.8
+     - 0.611
+     - 1.91
+     - 1.90
+     - 1.01
+   * - ss
+     - 58.9
+     - 0.485
+     - 19.3
+     - 0.611
+     - 2.00
+     - 1.66
+     - 1.21
+   * - fs
+     - 68.9
+     - 0.531
+     - 28.5
+     - 0.521
+     - 1.29
+     - 1.40
+     - 0.92
+
+``tests/test_restorer_study.py`` requires the tt hand limit within a factor
+of 1.4 of the simulated one.
+
+Static current with and without the restorer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 studies/restorer.py static`` runs the static-current circuit on
+the netlist as extracted and on a copy without MREST. Currents are the worst
+state's, the ratio is over INV_1's mean leakage in the same deck, and x is
+the level with A and B high at the end of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - With MREST (pA)
+     - Without (pA)
+     - INV_1 (pA)
+     - Ratio with
+     - Ratio without
+     - x with and without (V)
+   * - tt
+     - 4.58
+     - 8,149
+     - 0.767
+     - 5.97
+     - 10,626
+     - 1.800 and 1.298
+   * - ss
+     - 6.21
+     - 11,946
+     - 2.394
+     - 2.59
+     - 4,989
+     - 1.600 and 1.155
+   * - fs
+     - 5.27
+     - 261,479
+     - 0.851
+     - 6.19
+     - 307,401
+     - 1.800 and 1.215
+
+The restored state's transient current agrees with an operating point of
+the same state within a factor of 2, which
+``tests/test_restorer_study.py`` checks at tt.

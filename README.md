@@ -29,6 +29,7 @@ LVS on its GDS.
 | Cell | Function | Width (sites) | Area (um2) |
 |---|---|---|---|
 | INV_1 | Y = !A | 3 | 3.2844 |
+| PTNAND2_1 | Y = !(A & B), an nfet pass network with a level restorer (`doc/studies/restorer.rst`) | 8 | 8.7584 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 |
 | FILL_1 | rails, wells and implants | 1 | 1.0948 |
 
