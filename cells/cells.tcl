@@ -1,7 +1,8 @@
 # atpex7t cell table: the one place that names each cell's pins and function.
 #
 # Each entry gives the port order of the schematic and each signal pin with
-# its direction.  Function strings use Liberty syntax.
+# its direction.  Function strings use Liberty syntax.  Pass inputs enter on
+# a diffusion.
 
 set cells {
     INV_1 {
@@ -13,6 +14,13 @@ set cells {
         ports {A B VGND VNB VPB VPWR Y}
         pins {A input B input Y output}
         function {Y "!(A&B)"}
+        pass {B}
+    }
+    TGMUX2_1 {
+        ports {A0 A1 S VGND VNB VPB VPWR X}
+        pins {A0 input A1 input S input X output}
+        function {X "(A0&!S) | (A1&S)"}
+        pass {A0 A1}
     }
     TAP {
         ports {VGND VPWR}

@@ -15,6 +15,9 @@ foreach {name entry} $cells {
     foreach {output expression} [dict get $entry function] {
         puts "function $output $expression"
     }
+    if {[dict exists $entry pass]} {
+        puts "pass [dict get $entry pass]"
+    }
     if {[dict exists $entry legal]} {
         puts "legal [dict get $entry legal]"
     }

@@ -19,6 +19,7 @@ class Cell:
         self.pins = {}
         self.functions = {}
         self.legal = None
+        self.passes = []
 
     def inputs(self):
         return [pin for pin, direction in self.pins.items() if direction == "input"]
@@ -52,6 +53,8 @@ def parse_table(text, source="the cell table"):
             cell.pins[words[1]] = words[2]
         elif key == "function" and len(words) >= 3:
             cell.functions[words[1]] = line.split(None, 2)[2]
+        elif key == "pass" and len(words) >= 2:
+            cell.passes = words[1:]
         elif key == "legal" and len(words) >= 2:
             cell.legal = line.split(None, 1)[1]
         else:
@@ -61,6 +64,9 @@ def parse_table(text, source="the cell table"):
         for pin in cell.pins:
             if pin not in cell.ports:
                 raise CellError(f"{cell.name}: pin {pin} is not a port")
+        for pin in cell.passes:
+            if cell.pins.get(pin) != "input":
+                raise CellError(f"{cell.name}: pass input {pin} is not an input pin")
         for port in cell.supplies():
             if port not in config.SUPPLIES:
                 raise CellError(f"{cell.name}: port {port} is neither a pin nor a known supply")

@@ -90,6 +90,20 @@ def load(path, root="."):
     return corners, options
 
 
+def spec_limit(path, row, bound, root="."):
+    """The `bound` ("max" or "min") of spec row `row` in a configuration and its includes."""
+    pending = [path]
+    while pending:
+        data = _read(os.path.join(root, pending.pop()))
+        include = data.get("include")
+        if include:
+            pending.extend([include] if isinstance(include, str) else include)
+        for entry in data.get("spec", []):
+            if entry.get("name") == row and bound in entry:
+                return float(entry[bound])
+    raise ConfigError(f"{path} and its includes have no spec row {row} with a {bound}")
+
+
 def models():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -128,8 +128,8 @@ part's pending row.
        the weakest pull-down, at every CI corner, and adds a transient in
        which B falls and Y must rise.
      - ``benches/restorer.sp`` with rows ``restorer_pull`` and
-       ``restorer_flip``, and ``studies/restorer.py range``. The driver
-       study is pending under ``study:pass_input_driver``.
+       ``restorer_flip``, ``studies/restorer.py range``, and the driver
+       study ``studies/pass_driver.py`` with row ``pass_driver``.
    * - 2
      - DCVSLSUM's outputs are its cross-coupled nodes, so the delay of one
        output depends on the load of the other, which its tables cannot
@@ -150,13 +150,13 @@ part's pending row.
      - The driver study also switches each gate input while INV_1 holds
        the pass inputs, under the same bound, and a pass input that
        exceeds it gets a buffer.
-     - ``study:pass_input_driver``
+     - ``studies/pass_driver.py`` with row ``pass_driver``.
 
 Later findings
 --------------
 
-The later readings of the plan raised S5 and L1 to L4 (S1 to S4 appear
-above as the second review's cases 1 to 4). The rows below are those now
+The later readings of the plan raised S5 and L1 to L4, and S1 to S4 appear
+above as the second review's cases 1 to 4. The rows below are those now
 covered by a bench, a spec row or a test.
 
 .. list-table::
@@ -176,6 +176,15 @@ covered by a bench, a spec row or a test.
        ``restorer_flip`` row times Y's rise from the driver's edge.
      - ``benches/restorer.sp``, rows ``restorer_pull`` and
        ``restorer_flip`` at tt, ss and fs.
+   * - S4
+     - medium
+     - Select-to-output arcs assume ideal data drivers, so the driver's
+       resistance in series with the transmission gate is missing from
+       every carry stage.
+     - The driver study also switches each gate input while INV_1 holds the
+       pass inputs, under the locked row ``pass_driver`` (at most 10 %).
+     - ``studies/pass_driver.py``, run by sign-off as the bench
+       ``pass_driver``, row ``pass_driver``.
    * - S5
      - high
      - At a DC operating point the restorer-less PTNAND2 draws the same

@@ -100,24 +100,43 @@ height that allows this.
 Column types
 ------------
 
-A column's gate contact sits in the channel. Three idioms are estimated
-before a cell is drawn. The contacted gate pitch is one gate and one shared
-diffusion contact, 0.15 + 2 x 0.055 + 0.17 = 0.43 um.
+A column is one gate with its n and p fingers. Where both fingers take one
+signal, its contact sits in the channel. A transmission gate needs fingers
+that take different signals, and two idioms serve them. INV_1 and PTNAND2_1
+draw the shared column and TGMUX2_1 draws the crossed pair. The split column
+is still the estimate made before any cell drew it. Columns sit at the
+contacted gate pitch of Magic's device generator, one gate and one shared
+diffusion contact, 0.15 + 2 x 0.145 = 0.44 um. The generator keeps its
+contacts 0.005 um further from the gate than licon.11 asks.
 
 =======  ===================================================  ============  ========  ========  =====
 Type     Gate contacts                                        Channel (um)  nfet max  pfet max  Sites
 =======  ===================================================  ============  ========  ========  =====
-shared   one in the channel                                   0.595         0.54      0.77      0.9
+shared   one in the channel                                   0.595         0.54      0.77      1.0
 split    one in the channel, one beside a broken diffusion    0.595         0.54      0.77      2.4
-crossed  one in the channel beside the other gate's poly jog  0.875         0.42      0.61      0.9
+crossed  none in the pair, one at each end of it              1.02          0.42      0.47      1.0
 =======  ===================================================  ============  ========  ========  =====
+
+In a crossed pair the n finger of one column and the p finger of the other
+take one signal, which runs between them on poly through the channel. The
+other two fingers leave the pair on poly lanes along their own diffusions,
+one to each end, where each lane meets a poly contact. The channel holds
+the three lanes. The outer two keep poly.4 to their diffusions and poly.2
+to the middle one::
+
+    channel = 2 x (0.075 + 0.15) + 0.15 + 2 x 0.21 = 1.02 um
+
+Its limits keep a 0.42 um nfet and give the rest to the pfet. The li1 wires
+of the pair's diffusion contacts wall in the channel, so the two contacts at
+the ends are joined on a met1 jumper. TGMUX2_1 draws the pair with 0.42 um
+devices and a channel of 1.07 um. Its near contact shares the usual gap
+between diffusion strips with the wire of its own net. The far one widens
+that gap by 0.02 um, and the pair's last wire steps towards the middle
+beside it.
 
 The split column's diffusion break holds the second contact 0.19 um from
 diffusion on both sides, with 0.06 um of diffusion past each contact
-(2 x 0.19 + 0.17 + 2 x 0.06 = 0.67 um). The crossed channel is the contact
-(0.19 + 0.17 + 0.08 of poly) followed by a poly jog (0.21 + 0.15 + 0.075).
-Its limits keep a 0.42 um nfet and give the rest to the pfet. These are
-estimates until TGMUX2_1 and TGSUM3_1 are drawn.
+(2 x 0.19 + 0.17 + 2 x 0.06 = 0.67 um).
 
 Wells, implants and marker
 --------------------------

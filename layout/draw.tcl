@@ -186,6 +186,16 @@ proc draw::drop_contact {type x y1 y2} {
     rect $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# A diffusion contact in column x from y1 to y2 with its li1, in place of
+# one that draw::drop_contact removed.  Type is ndiff or pdiff.
+proc draw::diff_contact {type x y1 y2} {
+    set rules $template::rules
+    set half [expr {[template::value $rules licon_size] / 2.0}]
+    set end [template::value $rules li_licon_end]
+    rect [dict get {ndiff ndc pdiff pdc} $type] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect locali [expr {$x - $half}] [expr {$y1 - $end}] [expr {$x + $half}] [expr {$y2 + $end}]
+}
+
 # A met1 jumper on the met1 track at y, from an mcon at x1 to one at x2.
 # Each mcon gets a pad as tall as the L1M1_PR pad and long enough for m1.5,
 # and a wire of the least met1 width (m1.1) joins them, so that the router

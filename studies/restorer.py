@@ -33,9 +33,9 @@ SWEEP_START = 0.42
 SWEEP_STEP = 0.05
 SWEEP_END = 4.42
 
-# Limits of the two restorer rows, as the locked limits file gives them.
-PULL_LIMIT = 0.5
-FLIP_LIMIT_NS = 1.0
+# Spec rows of the restorer, as the locked limits file names them.
+PULL_ROW = "restorer_pull"
+FLIP_ROW = "restorer_flip"
 
 # sf as the plan's corner table gives it (fast n, slow p as measured); the
 # sign-off configuration holds only the three CI corners.
@@ -195,8 +195,16 @@ def sweep():
     return [round(SWEEP_START + step * SWEEP_STEP, 6) for step in range(count)]
 
 
+def limits():
+    """The maxima of the pull and flip rows."""
+    configuration = os.path.join(ROOT, "signoff", "atpex7t.toml")
+    return (config.spec_limit(configuration, PULL_ROW, "max", ROOT),
+            config.spec_limit(configuration, FLIP_ROW, "max", ROOT))
+
+
 def study_range(corners, options, folder):
     """The widest MREST for which both rows hold, at each corner."""
+    pull_limit, flip_limit = limits()
     text = scale_restorer(read(os.path.join(NETLISTS, "PTNAND2_1.spice")), "wrest")
     rows = []
     for corner in corners:
@@ -208,7 +216,7 @@ def study_range(corners, options, folder):
                 path, fraction = worst_path(bench.fractions(width))
                 flip = bench.flip(width)
                 figures[width] = (path, fraction, flip)
-                return fraction <= PULL_LIMIT and flip <= FLIP_LIMIT_NS
+                return fraction <= pull_limit and flip <= flip_limit
 
             widest = largest_holding(sweep(), holds)
         finally:
@@ -257,6 +265,7 @@ xp pd pg s s sky130_fd_pr__pfet_01v8_hvt w={wp:g} l={length:g}
 
 def study_hand(corners, options, folder):
     """Square-law limit of MREST against MLOW alone, beside the simulated limit."""
+    pull_limit = limits()[0]
     netlist = read(os.path.join(NETLISTS, "PTNAND2_1.spice"))
     _, restorer = find_restorer(netlist)
     low = [line.split() for line in netlist.splitlines()
@@ -295,7 +304,7 @@ def study_hand(corners, options, folder):
 
         bench = Bench(corner, options, deck(corner, options, text, "restorer", f"wrest={SWEEP_START}"), folder)
         try:
-            simulated = bisect(lambda width: bench.fractions(width)["low"] - PULL_LIMIT,
+            simulated = bisect(lambda width: bench.fractions(width)["low"] - pull_limit,
                                SWEEP_START, SWEEP_END)
         finally:
             bench.close()

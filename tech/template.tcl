@@ -32,7 +32,7 @@ namespace eval template {
         nwell_over_ntap   {0.18   "difftap.10"}
         licon_size        {0.17   "licon.1"}
         licon_diff_end    {0.06   "licon.5c"}
-        licon_to_gate     {0.055  "licon.11"}
+        gate_to_diffcont  {0.145  "Magic's sky130 device generator, gate edge to diffusion contact centre"}
         polycon_to_ndiff  {0.19   "licon.14"}
         polycon_to_psdm   {0.11   "licon.9"}
         psdm_over_pdiff   {0.125  "psd.5a"}
@@ -203,28 +203,31 @@ proc template::implants {rules vertical height} {
 }
 
 # Column types: the mid-row channel that each gate idiom needs, the device
-# limits that follow and the cell width it takes, estimated before drawing.
+# limits that follow and the width of one column in sites.  Shared columns
+# are drawn in INV_1 and PTNAND2_1 and the crossed pair in TGMUX2_1.  The
+# split column is still an estimate.
 proc template::column_types {rules choices vertical} {
     set site [value $rules li1_pitch]
     set licon [value $rules licon_size]
     set gate [value $choices gate_length]
     set to_ndiff [value $rules polycon_to_ndiff]
-    set poly_end [value $rules polycon_poly_end]
     set diff_end [value $rules licon_diff_end]
     set span [expr {[dict get $vertical pdiff_top] - [dict get $vertical ndiff_bottom]}]
     set fet_min [value $rules fet_min_width]
     set pfet_cap [expr {[dict get $vertical pdiff_top] - [dict get $vertical pdiff_bottom]}]
 
-    # Contacted gate pitch: one gate and one shared diffusion contact.
-    set pitch [expr {$gate + 2.0 * [value $rules licon_to_gate] + $licon}]
+    # Contacted gate pitch as the device generator draws it: one gate and one
+    # shared diffusion contact.
+    set pitch [expr {$gate + 2.0 * [value $rules gate_to_diffcont]}]
 
     # Shared gate: one contact in the channel.
     set shared_channel [dict get $vertical channel]
 
-    # Crossed pair: a contact next to the N side and the other gate's
-    # poly jog beside it, towards the P side.
-    set crossed_channel [expr {$to_ndiff + $licon + $poly_end + [value $rules poly_spacing] \
-                                   + [value $rules poly_width] + [value $rules poly_to_diff]}]
+    # Crossed pair: no contact in the channel.  The two gates that leave the
+    # pair run out on poly lanes along the diffusions, and the lane that
+    # joins the other two runs between them.
+    set crossed_channel [expr {2.0 * [value $rules poly_to_diff] + 3.0 * [value $rules poly_width] \
+                                   + 2.0 * [value $rules poly_spacing]}]
 
     # Split gate: the second contact sits beside the diffusion, which is
     # broken around it.

@@ -110,22 +110,30 @@ test finger-limits {nfet with and without a mid-row contact, pfet} {
     list [dict get $T vertical nfet_max] [dict get $T vertical nfet_max_open] [dict get $T vertical pfet_max]
 } {0.545 0.615 0.77}
 
-# Column types
+# Column types, by the hand calculations in doc/template.rst
 test column-shared {one contact in the channel} {
     dict get $T columns shared
-} {channel 0.595 nfet_max 0.54 pfet_max 0.77 sites 0.9}
+} {channel 0.595 nfet_max 0.54 pfet_max 0.77 sites 1.0}
 test column-split {second contact beside a broken diffusion} {
     set break [expr {2 * 0.19 + 0.17 + 2 * 0.06}]
     list [dict get $T columns split nfet_max] [dict get $T columns split pfet_max] \
-        [expr {[dict get $T columns split sites] == round((0.43 + $break) / 0.46 * 10) / 10.0}]
+        [expr {[dict get $T columns split sites] == round((0.44 + $break) / 0.46 * 10) / 10.0}]
 } {0.54 0.77 1}
-test column-crossed {a contact and a poly jog share the channel} {
-    set channel [expr {0.19 + 0.17 + 0.08 + 0.21 + 0.15 + 0.075}]
+test column-crossed {three poly lanes share the channel, at the generator's contacted pitch} {
+    set channel [expr {2 * (0.075 + 0.15) + 0.15 + 2 * 0.21}]
+    set pfet [expr {(2.145 - 0.235) - $channel - 0.42}]
+    set sites [expr {round((0.15 + 2 * 0.145) / 0.46 * 10) / 10.0}]
     list [near [dict get $T columns crossed channel] $channel] \
-        [dict get $T columns crossed nfet_max] [dict get $T columns crossed pfet_max]
-} {1 0.42 0.61}
-test column-no-room {a channel that leaves no room for two 0.42 um devices is rejected} -body {
-    template::column_types [rules_with poly_spacing {0.60 "test value"}] $template::choices \
+        [dict get $T columns crossed nfet_max] [near [dict get $T columns crossed pfet_max] $pfet] \
+        [expr {[dict get $T columns crossed sites] == $sites}]
+} {1 0.42 1 1}
+test column-crossed-fits {a poly space of 0.235 um leaves exactly two 0.42 um devices} {
+    set columns [template::column_types [rules_with poly_spacing {0.235 "test value"}] $template::choices \
+        [dict get $T vertical]]
+    list [dict get $columns crossed nfet_max] [dict get $columns crossed pfet_max]
+} {0.42 0.42}
+test column-no-room {a poly space of 0.24 um leaves no room for two 0.42 um devices} -body {
+    template::column_types [rules_with poly_spacing {0.24 "test value"}] $template::choices \
         [dict get $T vertical]
 } -returnCodes error -result {template: column type crossed leaves no room for two 0.42 um devices}
 

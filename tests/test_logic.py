@@ -73,6 +73,13 @@ class ArcTest(unittest.TestCase):
         with self.assertRaisesRegex(CellError, "VDD is neither"):
             load_table("tests/cases/cells_unknown_supply.tcl")
 
+    def test_pass_input_must_be_an_input(self):
+        with self.assertRaisesRegex(CellError, "pass input Y is not an input pin"):
+            load_table("tests/cases/cells_pass_output.tcl")
+
+    def test_pass_inputs_read(self):
+        self.assertEqual(load_table("cells/cells.tcl")["PTNAND2_1"].passes, ["B"])
+
     def test_missing_table(self):
         with self.assertRaisesRegex(CellError, "cannot read the cell table"):
             load_table("tests/cases/no_such_table.tcl")

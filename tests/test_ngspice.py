@@ -90,6 +90,11 @@ class ConfigTest(unittest.TestCase):
         with self.assertRaisesRegex(config.ConfigError, "no file"):
             config.load("tests/cases/no_such_config.toml")
 
+    def test_spec_limit(self):
+        self.assertEqual(config.spec_limit("signoff/atpex7t.toml", "static_current", "max"), 10)
+        with self.assertRaisesRegex(config.ConfigError, "no spec row static_current with a min"):
+            config.spec_limit("signoff/atpex7t.toml", "static_current", "min")
+
     def test_model_section(self):
         lines = config.model_section("tt")
         includes = [line for line in lines if line.startswith(".include")]

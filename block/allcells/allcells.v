@@ -1,8 +1,8 @@
 // allcells: every row cell that exists, in a small block with real ports.
 // TAP and FILL_1 are placed by the flow.
-module allcells (a, b, w, y, z);
-    input a, b;
-    output w, y, z;
+module allcells (a, b, s, w, x, y, z);
+    input a, b, s;
+    output w, x, y, z;
     wire a_n, a_p, b_n, b_p, w_n, y_n;
 
     INV_1 a_invert (.A(a), .Y(a_n));
@@ -14,4 +14,5 @@ module allcells (a, b, w, y, z);
     INV_1 z_out (.A(b_p), .Y(z));
     PTNAND2_1 w_nand (.A(a_p), .B(b_p), .Y(w_n));
     INV_1 w_out (.A(w_n), .Y(w));
+    TGMUX2_1 x_mux (.A0(a_n), .A1(b_n), .S(s), .X(x));
 endmodule
