@@ -134,8 +134,7 @@ class Bench:
         Returns for each edge (up, down): the input's charge, the supplies'
         energy less leakage, and with `arc` the output's delay and transition.
         """
-        values, times = self.transient(session, pin, partners, state, slew, loads, settle, where)
-        start, second, stop = times
+        start, second, stop = self.transient(session, pin, partners, state, slew, loads, settle, where)
 
         # Figures of the settled transient
         commands, names = [f"echo point {where}"], []
@@ -154,9 +153,9 @@ class Bench:
         return self.figures(values, arc, loads, start, second, stop)
 
     def transient(self, session, pin, partners, state, slew, loads, settle, where):
-        """Run the edges with waits growing until the outputs settle; give the times used, ns."""
+        """Run the edges with waits growing until the outputs settle; give the edge times used, ns."""
         start = 0.02 + 0.1 * slew
-        for attempt in range(SETTLE_TRIES):
+        for _ in range(SETTLE_TRIES):
             step, limit = time_steps(slew, settle)
             second = start + slew + settle
             stop = second + slew + settle
@@ -175,7 +174,7 @@ class Bench:
             commands += [f"echo value {name} = ${'&'}{name}" for name in levels]
             values = session.batch(commands, levels, where)
             if self.settled(values, pin, partners, state, loads):
-                return values, (start, second, stop)
+                return start, second, stop
             settle *= 4
         raise SimulationError(f"{where}: the outputs had not settled after {settle / 4:g} ns")
 
