@@ -97,6 +97,7 @@ class Session:
         except BrokenPipeError:
             pass
         self.process.wait()
+        self.process.stdout.close()
         self.log.close()
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         return usage.ru_utime + usage.ru_stime
