@@ -11,7 +11,8 @@ LIBERTY_NAMES := $(shell sed -n 's|^lib = \["lib/\(.*\)"\]|\1|p' signoff/atpex7t
 $(if $(LIBERTY_NAMES),,$(error signoff/atpex7t.limits.toml names no Liberty file))
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/atpex7t_site.lef
+# The site LEF comes first, because the cell LEFs name its site.
+LEF := $(BUILD)/lef/atpex7t_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
 NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(LIBERTY_NAMES:%=$(BUILD)/lib/%)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
@@ -64,7 +65,7 @@ $(BLOCK)/allcells.odb $(BLOCK)/allcells.def &: block/flow.tcl $(wildcard block/a
 	@mkdir -p $(BLOCK)
 	@start=$$(date +%s); \
 	BLOCK_CONFIG=block/allcells/config.tcl BLOCK_OUT=$(BLOCK) \
-	BLOCK_LEFS="$(BUILD)/lef/atpex7t_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)" BLOCK_LIBERTY=$(TT_LIBERTY) \
+	BLOCK_LEFS="$(LEF)" BLOCK_LIBERTY=$(TT_LIBERTY) \
 	  openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -20 $(BLOCK)/flow.log; exit 1; }; \
 	grep '^flow:' $(BLOCK)/flow.log; \
 	echo "time: block flow $$(( $$(date +%s) - start )) s"
@@ -73,7 +74,7 @@ $(BLOCK)/allcells.odb $(BLOCK)/allcells.def &: block/flow.tcl $(wildcard block/a
 $(BLOCK)/klayout.lyt: $(PLATFORM)/sky130hd.lyt $(LEF)
 	@mkdir -p $(BLOCK)
 	$(PYTHON) $(FLOW_HOME)/util/generate_klayout_tech.py --template $(PLATFORM)/sky130hd.lyt --output $@ \
-	  --lef-files $(PLATFORM)/lef/sky130_fd_sc_hd.tlef $(BUILD)/lef/atpex7t_site.lef $(CELLS:%=$(BUILD)/lef/%.lef) \
+	  --lef-files $(PLATFORM)/lef/sky130_fd_sc_hd.tlef $(LEF) \
 	  --reference-dir $(BLOCK)
 
 $(BLOCK)/allcells.gds: $(BLOCK)/allcells.def $(BLOCK)/klayout.lyt $(GDS)

@@ -9,7 +9,7 @@ writer and the tests.
 import re
 
 from . import config
-from .logic import Logic, when
+from .logic import when
 
 
 class LibertyError(Exception):
@@ -86,7 +86,7 @@ def write(results, cells, areas, corner, generator):
                  'voltage_unit : "1V";', 'current_unit : "1mA";', 'leakage_power_unit : "1nW";',
                  'pulling_resistance_unit : "1kohm";', "capacitive_load_unit (1, pf);"):
         out.line(text)
-    out.line(f"nom_process : 1;")
+    out.line("nom_process : 1;")
     out.line(f"nom_voltage : {number(corner.vdd)};")
     out.line(f"nom_temperature : {number(corner.temp)};")
     out.open(f'operating_conditions ("{conditions}")')
@@ -122,7 +122,7 @@ def write(results, cells, areas, corner, generator):
         if cell.name not in results["cells"]:
             raise LibertyError(f"{cell.name} has no results at {corner.name}")
         figures = results["cells"][cell.name]
-        logic = Logic(cell.inputs(), cell.functions, cell.legal)
+        logic = cell.logic()
         check_leakage(logic, figures["leakage"], cell.name)
         out.open(f'cell ("{cell.name}")')
         out.line(f"area : {number(areas[cell.name])};")
