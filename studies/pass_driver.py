@@ -10,9 +10,12 @@ named, because such an input needs a buffer.
 
 Sign-off runs this as the bench pass_driver, at each corner in SIGNOFF_CORNER
 with its models in SIGNOFF_HEADER; `--corner NAME` runs it by hand.
+`--hold CELL=PIN,PIN` times that cell alone, with INV_1 driving the named
+inputs as if they were its pass inputs.
 """
 
 import argparse
+import copy
 import os
 import re
 import subprocess
@@ -80,6 +83,25 @@ def paths(table):
     if not found:
         raise StudyError("no cell of the table has a pass input")
     return found
+
+
+def held(table, text):
+    """A table of the one cell that `--hold CELL=PIN,PIN` names, with those pins as its pass inputs.
+
+    The cell is a copy, so the table's own keeps its pass inputs.
+    """
+    name, equals, listed = text.partition("=")
+    pins = listed.split(",")
+    if not equals or not name or not all(pins):
+        raise StudyError(f"--hold '{text}' is not CELL=PIN,PIN")
+    if name not in table:
+        raise StudyError(f"--hold names {name}, which is not a cell of the table")
+    for pin in pins:
+        if pin not in table[name].inputs():
+            raise StudyError(f"--hold names {pin}, which is not an input of {name}")
+    cell = copy.copy(table[name])
+    cell.passes = pins
+    return {name: cell}
 
 
 def limit():
@@ -323,6 +345,7 @@ def errors(sta, simulated):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/pass_driver.py")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--hold", metavar="CELL=PIN,PIN", help="time CELL alone, with INV_1 driving these inputs")
     arguments = parser.parse_args(argv)
     try:
         if not arguments.corner:
@@ -337,6 +360,8 @@ def main(argv=None):
         else:
             header = config.model_section(corner.process)
         table = cell_table.load_table(os.path.join(ROOT, "cells", "cells.tcl"))
+        if arguments.hold is not None:
+            table = held(table, arguments.hold)
         all_paths = paths(table)
         bound = limit()
         folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pass_driver_")

@@ -1,5 +1,7 @@
 """Tests of the pass-input driver study."""
 
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -53,6 +55,45 @@ class SelectionTest(unittest.TestCase):
     def test_paths_of_ptnand2(self):
         kinds = sorted((path.kind, path.pin) for path in ptnand2_paths())
         self.assertEqual(kinds, [("gate", "A"), ("pass", "B")])
+
+    def test_table_without_pass_inputs(self):
+        table = cells.load_table("cells/cells.tcl")
+        for cell in table.values():
+            cell.passes = []
+        with self.assertRaisesRegex(pass_driver.StudyError, "no cell of the table has a pass input"):
+            pass_driver.paths(table)
+
+
+class HoldTest(unittest.TestCase):
+    def test_held_pins_of_tgmux2(self):
+        table = cells.load_table("cells/cells.tcl")
+        held = pass_driver.held(table, "TGMUX2_1=A0,A1")
+        kinds = sorted((path.kind, path.pin) for path in pass_driver.paths(held))
+        self.assertEqual(kinds, [("gate", "S"), ("gate", "S"), ("pass", "A0"), ("pass", "A0"),
+                                 ("pass", "A1"), ("pass", "A1")])
+        self.assertEqual(table["TGMUX2_1"].passes, [])
+
+    def test_unknown_cell(self):
+        with self.assertRaisesRegex(pass_driver.StudyError, "--hold names NOCELL, which is not a cell of the table"):
+            pass_driver.held(cells.load_table("cells/cells.tcl"), "NOCELL=A0")
+
+    def test_pin_that_is_not_an_input(self):
+        with self.assertRaisesRegex(pass_driver.StudyError, "--hold names X, which is not an input of TGMUX2_1"):
+            pass_driver.held(cells.load_table("cells/cells.tcl"), "TGMUX2_1=A0,X")
+
+    def test_garbled_hold(self):
+        table = cells.load_table("cells/cells.tcl")
+        for text in ("TGMUX2_1", "TGMUX2_1=", "=A0", "TGMUX2_1=A0,,A1", ""):
+            with self.subTest(text=text):
+                with self.assertRaisesRegex(pass_driver.StudyError, "is not CELL=PIN,PIN"):
+                    pass_driver.held(table, text)
+
+    def test_main_stops_on_a_garbled_hold(self):
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            status = pass_driver.main(["--corner", "tt", "--hold", "TGMUX2_1"])
+        self.assertEqual(status, 1)
+        self.assertEqual(errors.getvalue(), "pass_driver: --hold 'TGMUX2_1' is not CELL=PIN,PIN\n")
 
 
 class OpenStaTest(unittest.TestCase):
