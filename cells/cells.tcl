@@ -20,7 +20,6 @@ set cells {
         ports {A0 A1 S VGND VNB VPB VPWR X}
         pins {A0 input A1 input S input X output}
         function {X "(A0&!S) | (A1&S)"}
-        pass {A0 A1}
     }
     TAP {
         ports {VGND VPWR}

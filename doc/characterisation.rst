@@ -210,8 +210,8 @@ has fallen far enough to turn the restorer on. At ss its fall delay is 15
 times INV_1's and its largest load 6.5 fF. B's capacitance is that of its
 worst state, with MPASS conducting and x behind it.
 
-Each corner took about 60 s of wall time and as much CPU time, with the three
-corners side by side under ``make -j8`` on an 8-core machine. INV_1 took
-2.5 s of it, PTNAND2_1 8 s and TGMUX2_1 45 s, whose data inputs each have two
-side states and whose select has an arc of each sense. The CI log prints
+Each corner took 53 to 54 s of wall time and as much CPU time in ``make
+-j8`` of this tree on an 8-core machine, with the three corners side by side.
+INV_1 took 2 s of it, PTNAND2_1 7 to 8 s and TGMUX2_1 44 s, whose data inputs
+each have two side states and whose select has an arc of each sense. The CI log prints
 each cell's time and each corner's wall and CPU time.

@@ -40,9 +40,8 @@ Plan review
      - Column-type table with channel, device limits and width in sites;
        the split column's second contact sits beside a broken diffusion.
      - ``tests/template.test`` (column-shared, column-split,
-       column-crossed, column-no-room). Sign-off ``drc`` of TGMUX2_1 and
-       TGSUM3_1 waits for the cells (``cell:TGMUX2_1``,
-       ``cell:TGSUM3_1``).
+       column-crossed, column-no-room), and sign-off ``drc`` of TGMUX2_1's
+       crossed pair. TGSUM3_1 waits for its cell (``cell:TGSUM3_1``).
    * - DR4
      - medium
      - A 0.60 um rail blocks vias on the second track; a rail under 0.26 um
@@ -60,18 +59,17 @@ Plan review
        static-current limit is a ratio to INV_1's leakage.
      - The characteriser reads the options from the limits file
        (``tests/test_ngspice.py``, ``ConfigTest``), and sign-off ``arcs``
-       compares each leakage state at that gmin. The static-current bench
-       and its fault are not built yet (``study:static_current``,
-       ``fault:ptnand2_no_restorer``).
+       compares each leakage state at that gmin. ``benches/static_current.sp``
+       with row ``static_current``, and the ``ptnand2_no_restorer`` fault.
    * - DR6
      - high
      - The kit's sf section is fast n, slow p, so checks at ss and sf never
        test a pull-down against a strong pfet.
      - fs (slow n, fast p as measured) is the third CI corner in the
        locked limits.
-     - Sign-off ``lock``, and sign-off ``logic`` and ``arcs`` of INV_1 at
-       fs. The ratioed spec rows at fs wait for their cells
-       (``atpex7t:spec:restorer_pull``, ``atpex7t:spec:dcvsl_margin``).
+     - Sign-off ``lock``, sign-off ``logic`` and ``arcs`` at fs, and the
+       ``restorer_pull`` row at fs. The DCVSL row waits for its cell
+       (``atpex7t:spec:dcvsl_margin``).
    * - DR7
      - high
      - A correct inverter's delay falls with input slew at light load, so
@@ -100,9 +98,9 @@ Plan review
        connect to an inner net, and a voided run counts as no catch.
      - Width sweeps are own scripts on a copy of the extracted netlist;
        benches list expected failing measures under ``may_fail``.
-     - The study scripts and the DCVSL fault, not built yet
-       (``study:restorer_range``, ``study:dcvsl_load``,
-       ``fault:dcvsl_wide_load``).
+     - ``studies/restorer.py range`` on a copy of the extracted netlist, with
+       ``tests/test_restorer_study.py``. The DCVSL sweep and its fault are
+       not built yet (``study:dcvsl_load``, ``fault:dcvsl_wide_load``).
 
 Second review
 -------------
@@ -150,7 +148,9 @@ part's pending row.
      - The driver study also switches each gate input while INV_1 holds
        the pass inputs, under the same bound, and a pass input that
        exceeds it gets a buffer.
-     - ``studies/pass_driver.py`` with row ``pass_driver``.
+     - ``studies/pass_driver.py`` with row ``pass_driver`` for PTNAND2_1,
+       and for TGMUX2_1, whose inputs now reach gates only, the one-off
+       gate-path run in ``doc/studies/pass_driver.rst`` (Results).
 
 Later findings
 --------------
@@ -184,7 +184,8 @@ covered by a bench, a spec row or a test.
      - The driver study also switches each gate input while INV_1 holds the
        pass inputs, under the locked row ``pass_driver`` (at most 10 %).
      - ``studies/pass_driver.py``, run by sign-off as the bench
-       ``pass_driver``, row ``pass_driver``.
+       ``pass_driver``, row ``pass_driver``, and the one-off gate-path run on
+       TGMUX2_1 (see H1 below).
    * - S5
      - high
      - At a DC operating point the restorer-less PTNAND2 draws the same
@@ -212,3 +213,39 @@ covered by a bench, a spec row or a test.
      - The characterisation budget did not allow for two cores.
      - Each corner's session prints its CPU time beside its wall time.
      - The CI log.
+
+Third review
+------------
+
+A third reading measured the built cells in held-out runs, which are not in
+the project. The rows below are the findings that the TGMUX2_1 redraw
+covers. The others are recorded here as their parts are built or repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - TGMUX2_1's select path with INV_1 holding A0 and A1: OpenSTA was
+       13.3 % (tt), 15.3 % (ss) and 13.6 % (fs) faster than ngspice, and a
+       held-out chain saw 11 % to 18 % at tt and ss, with the held pin
+       moving 112 to 357 mV while m swung.
+     - A0 and A1 reach gates only, through an inner inverter each
+       (``doc/studies/pass_driver.rst``).
+     - The one-off gate-path run on the redrawn cell, 0.22 % (tt), 0.58 %
+       (ss) and 0.27 % (fs) at worst, in ``doc/studies/pass_driver.rst``
+       (Results).
+   * - T4
+     - low
+     - After the redraw the driver bench has no select path left to time.
+     - ``--hold CELL=PIN,PIN`` runs the gate-path method on a cell without
+       pass inputs, and it ran once on the redrawn TGMUX2_1 at tt, ss and
+       fs.
+     - The one-off run above, and ``tests/test_pass_driver.py``
+       (``HoldTest``).

@@ -129,10 +129,10 @@ to the middle one::
 Its limits keep a 0.42 um nfet and give the rest to the pfet. The li1 wires
 of the pair's diffusion contacts wall in the channel, so the two contacts at
 the ends are joined on a met1 jumper. TGMUX2_1 draws the pair with 0.42 um
-devices and a channel of 1.07 um. Its near contact shares the usual gap
-between diffusion strips with the wire of its own net. The far one widens
-that gap by 0.02 um, and the pair's last wire steps towards the middle
-beside it.
+devices and a channel of 1.07 um. Each of its two contacts fits the usual
+gap between diffusion strips. The near one shares its gap with the wire of
+its own net. Beside the far one the pair's last diffusion contacts have no
+wire in the channel, because they join the next strip along the rails.
 
 The split column's diffusion break holds the second contact 0.19 um from
 diffusion on both sides, with 0.06 um of diffusion past each contact

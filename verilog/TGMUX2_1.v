@@ -16,9 +16,9 @@ module TGMUX2_1 (A0, A1, S, X);
     output X;
     assign X = ((A0 & ~S) | (A1 & S));
     specify
-        (A0 => X) = (0.1646, 0.1781);
-        (A1 => X) = (0.1693, 0.1732);
-        (S => X) = (0.2095, 0.2694);
+        (A0 => X) = (0.1602, 0.1991);
+        (A1 => X) = (0.1517, 0.2010);
+        (S => X) = (0.2289, 0.1864);
     endspecify
 endmodule
 `endcelldefine

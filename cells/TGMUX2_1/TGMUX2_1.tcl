@@ -1,12 +1,14 @@
-# TGMUX2_1 generator: X = S ? A1 : A0, two transmission gates and a static output stage.
+# TGMUX2_1 generator: X = S ? A1 : A0, inner inverters, two transmission gates and a static output stage.
 #
-# From left to right the cell holds the inner inverter (MNS over MPS), the
-# transmission gates as one crossed pair (A0, MN0 over MP0, m, MN1 over MP1,
-# A1) and the output stage (X, MNX over MPX, the shared rail contacts, MNM
-# over MPM, m_n).  In the pair S runs on poly from MP0's gate down to MN1's
-# and on to the inverter's gate, and s_n leaves it on two lanes, one beside
-# each diffusion, to pads at either end.  The A0, m and A1 wires wall in the
-# pair, so s_n and m cross them on met1 jumpers.
+# From left to right the cell holds a strip of two inverters (a0_n, MNA0
+# over MPA0, the rail contacts, MNS over MPS, s_n), the transmission gates
+# as one crossed pair (a0_n, MN0 over MP0, m, MN1 over MP1, a1_n) and a
+# strip of two more (a1_n, MNA1 over MPA1, the rail contacts, MNX over MPX,
+# X).  Every pin pad sits in the channel beside a rail contact column.  In
+# the pair S runs on poly from MP0's gate down to MN1's and on to MNS's gate,
+# and s_n leaves it on two lanes, one beside each diffusion, to pads at
+# either end.  The li1 wires wall in the pair, so a0_n, s_n and m cross on
+# met1 jumpers.
 
 set rules $template::rules
 set vertical [dict get $T vertical]
@@ -25,12 +27,18 @@ set diff_end [expr {$licon / 2.0 + [template::value $rules licon_diff_end]}]
 set strip_gap [expr {2.0 * $diff_end + [template::value $rules diff_spacing]}]
 lassign [draw::pad_half] pad_width pad_height
 
-set sites 9
+# X of the first li1 track at or right of x
+proc track_right {x} {
+    set k [expr {int(ceil(($x - [draw::track 0]) / [dict get $::T site_width] - 1e-6))}]
+    return [draw::track $k]
+}
+
+set sites 11
 set width [expr {$sites * $site}]
 draw::begin TGMUX2_1 $sites logic
 
-# Schematic widths are the minimum and, for the output inverter, the shared
-# column's limits.  Minimum nfets sit on the bottom and minimum pfets against
+# Schematic widths are the minimum and, for the data and output inverters,
+# the shared column's limits.  Minimum nfets sit on the bottom and minimum pfets against
 # the top, which leaves the crossed pair room for three poly lanes.
 set n_bottom [dict get $vertical ndiff_bottom]
 set p_bottom [dict get $vertical pdiff_bottom]
@@ -49,20 +57,29 @@ set n_top [expr {$n_bottom + $wn}]
 set li_low [dict get $T li_rail_limit]
 set li_high [expr {$height - $li_low}]
 
-# Pads sit at INV_1's level in the channel, clear of the output nfet.  The
-# jumpers take the two tracks across it, m the lower and s_n the upper.
+# Pads sit at INV_1's level in the channel, clear of the output nfet.  Pins
+# span the two tracks across it.  The jumpers take the lowest track for
+# a0_n, the pins' upper track for s_n and the one above for m.
 set pad_y [expr {[dict get $vertical ndiff_top] + [template::value $rules polycon_to_ndiff] + $licon / 2.0}]
 set pad_bottom [expr {$pad_y - $pad_height}]
 set pad_top [expr {$pad_y + $pad_height}]
 set pad_li_bottom [expr {$pad_y - $licon / 2.0 - $li_end}]
 set pad_li_top [expr {$pad_y + $licon / 2.0 + $li_end}]
 set tracks [dict get $T pin_tracks]
-set m_track [lindex $tracks 1]
+set a0_n_track [lindex $tracks 0]
+set pin_bottom [expr {[lindex $tracks 1] - $li}]
 set s_n_track [lindex $tracks 2]
+set pin_top [expr {$s_n_track + $li}]
+set m_track [lindex $tracks 3]
+
+# Contacts that must clear a pin above or a pad li1 below them are cut
+# down to one licon against the li1 rail.
+set low_contact [expr {$li_low + $li_end}]
+set high_contact [expr {$li_high - $li_end - $licon}]
 
 # Poly lanes of the pair.  s_n joins its near pad from below and leaves
 # MP1 along the p diffusion.  S runs between them, and over the near pad to
-# the inverter.
+# MNS's gate.
 set s_n_low_top $pad_bottom
 set s_n_low_bottom [expr {$s_n_low_top - $lane}]
 set s_n_high_top [expr {$inner_p_bottom - $poly_to_diff}]
@@ -72,16 +89,21 @@ set s_bottom [expr {$s_top - $lane}]
 set s_over_bottom [expr {$pad_top + $poly_space}]
 set s_over_top [expr {$s_over_bottom + $lane}]
 
-# Inner inverter against the left edge, with S's pad in front of it as in
-# INV_1 and s_n on its right.
-set rail_inner [expr {[dict get $T cell_diff_gap] + $diff_end}]
-set gate_s [expr {$rail_inner + $offset}]
+# Left strip.  A0's pad keeps li1 spacing to the a0_n wire at the edge, and
+# S's pad the poly spacing to A0's.  MNS's gate lines up with the right side
+# of its pad, so that its source overlaps the rail contacts' diffusion and
+# needs no contact of its own.  Each pin widens from its pad to the next li1 track.
+set a0_n [expr {[dict get $T cell_diff_gap] + $diff_end}]
+set gate_a0 [expr {$a0_n + $offset}]
+set rail_left [expr {$gate_a0 + $offset}]
+set pad_a0 [expr {$a0_n + 2.0 * $li + $li_space}]
+set pad_s [expr {$pad_a0 + 2.0 * $pad_width + $poly_space}]
+set gate_s [expr {$pad_s + $pad_width - $half_gate}]
+set source_s [expr {$gate_s - $offset}]
 set s_n [expr {$gate_s + $offset}]
-set pin_s [draw::track 0]
-set pad_s [expr {[dict get $T polycon_edge_gap] + $li}]
-
-# The near s_n pad keeps the poly spacing to the inverter's gate, and its
-# li1 joins the s_n wire beside it.
+set a0_pin_right [expr {[track_right $pad_a0] + $li}]
+set s_pin_right [expr {[track_right $pad_s] + $li}]
+set s_n_left [expr {max($s_n - $li, $s_pin_right + $li_space)}]
 set pad_s_n [expr {$gate_s + $half_gate + $poly_space + $pad_width}]
 
 # Crossed pair, one strip gap to the right
@@ -91,61 +113,69 @@ set m [expr {$gate_0 + $offset}]
 set gate_1 [expr {$m + $offset}]
 set a1 [expr {$gate_1 + $offset}]
 
-# The A1 wire steps towards m round the far s_n pad, and X follows that pad.
-set a1_step [expr {$m + $li + $li_space}]
-set pad_s_n_far [expr {$a1_step + 2.0 * $li + $li_space + $li}]
-set x_out [expr {max($a1 + $strip_gap, $pad_s_n_far + 2.0 * $li + $li_space)}]
-set gate_x [expr {$x_out + $offset}]
-set rail_x [expr {$gate_x + $offset}]
+# The far s_n pad keeps the poly spacing to MP1's gate, and the right strip
+# starts a strip gap past the pair or li1 spacing past that pad.
+set pad_s_n_far [expr {$gate_1 + $half_gate + $poly_space + $pad_width}]
+set a1_n [expr {max($a1 + $strip_gap, $pad_s_n_far + 2.0 * $li + $li_space)}]
+set gate_a1 [expr {$a1_n + $offset}]
+set rail_right [expr {$gate_a1 + $offset}]
+set pad_a1 [expr {$a1_n + 2.0 * $li + $li_space}]
+set a1_pin_right [expr {[track_right $pad_a1] + $li}]
 
-# Output stage.  m_n's pad keeps li1 spacing to the X wire, because its li1
-# rises past MPX's drain, and m's pad keeps the poly spacing to it.  m_n
-# takes the right edge and steps clear of m's pad.
-set pad_m_n [expr {$x_out + 2.0 * $li + $li_space}]
-set pad_m [expr {$pad_m_n + 2.0 * $pad_width + $poly_space}]
-set m_n [expr {$width - [dict get $T cell_diff_gap] - $diff_end}]
-set gate_m [expr {$m_n - $offset}]
-set rail_m [expr {$gate_m - $offset}]
-set m_n_left [expr {max($m_n - $li, $pad_m + $li + $li_space)}]
-
-# Pins reach the li1 track at or left of their wires
-set a0_track [draw::track [expr {int(floor(($a0 - $pin_s) / $site))}]]
-set a1_track [draw::track [expr {int(floor(($a1 - $pin_s) / $site))}]]
-set x_track [draw::track [expr {int(floor(($x_out - $pin_s) / $site))}]]
-
-# n row
-draw::fet nfet_01v8 $wn_inner $gate_s $y_inner_n [draw::contact_height n $y_inner_n]
-draw::fet nfet_01v8 $wn_inner $gate_0 $y_inner_n [draw::contact_height n $y_inner_n]
-draw::fet nfet_01v8 $wn_inner $gate_1 $y_inner_n [draw::contact_height n $y_inner_n]
-set output_n_contact [expr {2.0 * ($pad_li_bottom - $li_space - $li_end - $yn)}]
-draw::fet nfet_01v8 $wn $gate_x $yn $output_n_contact
-draw::fet nfet_01v8 $wn_inner $gate_m $y_inner_n $licon
-
-# p row
-draw::fet pfet_01v8_hvt $wp_inner $gate_s $y_inner_p [draw::contact_height p $y_inner_p]
-draw::fet pfet_01v8_hvt $wp_inner $gate_0 $y_inner_p [draw::contact_height p $y_inner_p]
-draw::fet pfet_01v8_hvt $wp_inner $gate_1 $y_inner_p [draw::contact_height p $y_inner_p]
-draw::fet pfet_01v8_hvt $wp $gate_x $yp [draw::contact_height p $yp]
-draw::fet pfet_01v8_hvt $wp_inner $gate_m $y_inner_p [draw::contact_height p $y_inner_p]
-
-# Rail contacts.  The output stage's source contacts sit closer than licon
-# spacing, so each rail keeps one of them, MNX's ground contact clear of m's
-# pad and MPM's supply contact.  MNS's ground contact and m_n's drain contact
-# drop as low as the li1 rail allows, so that the S pin and m's pad clear
-# their li1.
-set low_contact [expr {$li_low + $li_end}]
-draw::drop_contact ndiff $rail_m $n_bottom $inner_n_top
-draw::drop_contact pdiff $rail_x $p_bottom $p_top
-foreach x [list $rail_inner $m_n] {
-    draw::drop_contact ndiff $x $n_bottom $inner_n_top
-    draw::diff_contact ndiff $x $low_contact [expr {$low_contact + $licon}]
+# Output inverter against the right edge.  Its pad keeps the poly spacing to
+# A1's pad and li1 spacing to the A1 pin, and joins its gate on a stub as
+# tall as the pad, which leaves no notch.
+set x_out [expr {$width - [dict get $T cell_diff_gap] - $diff_end}]
+set gate_x [expr {$x_out - $offset}]
+set source_x [expr {$gate_x - $offset}]
+set pad_x [expr {max($pad_a1 + 2.0 * $pad_width + $poly_space, $a1_pin_right + $li_space + $li)}]
+set x_pin_right [expr {[track_right $x_out] + $li}]
+if {$pad_x + $li + $li_space > $x_out - $li + 1e-6} {
+    error "TGMUX2_1: the output pad at $pad_x um crowds the X wire at $x_out um"
 }
 
-# S: the inverter's gate with its pad, the run over the s_n pad to MP0's
-# gate, and the lane between the pair's gates down to MN1
-draw::rect poly [expr {$gate_s - $half_gate}] $inner_n_top [expr {$gate_s + $half_gate}] $inner_p_bottom
-draw::poly_contact $pad_s $pad_y
-draw::rect poly $pad_s [expr {$pad_y - $half_gate}] $gate_s [expr {$pad_y + $half_gate}]
+# n row
+foreach gate [list $gate_s $gate_0 $gate_1] {
+    draw::fet nfet_01v8 $wn_inner $gate $y_inner_n [draw::contact_height n $y_inner_n]
+}
+foreach gate [list $gate_a0 $gate_a1 $gate_x] {
+    draw::fet nfet_01v8 $wn $gate $yn [draw::contact_height n $yn]
+}
+
+# p row
+foreach gate [list $gate_s $gate_0 $gate_1] {
+    draw::fet pfet_01v8_hvt $wp_inner $gate $y_inner_p [draw::contact_height p $y_inner_p]
+}
+foreach gate [list $gate_a0 $gate_a1 $gate_x] {
+    draw::fet pfet_01v8_hvt $wp $gate $yp [draw::contact_height p $yp]
+}
+
+# Rail contacts.  MNS and MPS reach the left strip's rail contacts through
+# the diffusion.  The right strip's diffusions are joined across the gap
+# between the two devices.  Contacts under a pin or a pad's li1 drop as low,
+# or rise as high, as the li1 rail allows.
+draw::drop_contact ndiff $source_s $n_bottom $inner_n_top
+draw::drop_contact pdiff $source_s $inner_p_bottom $p_top
+draw::rect ndiff [expr {$rail_right + $diff_end}] $n_bottom [expr {$source_x - $diff_end}] $n_top
+draw::rect pdiff [expr {$rail_right + $diff_end}] $p_bottom [expr {$source_x - $diff_end}] $p_top
+foreach x [list $rail_left $s_n $rail_right $source_x] top [list $n_top $inner_n_top $n_top $n_top] {
+    draw::drop_contact ndiff $x $n_bottom $top
+    draw::diff_contact ndiff $x $low_contact [expr {$low_contact + $licon}]
+}
+foreach x [list $rail_left $rail_right $source_x] {
+    draw::drop_contact pdiff $x $p_bottom $p_top
+    draw::diff_contact pdiff $x $high_contact [expr {$high_contact + $licon}]
+}
+
+# A0, S and A1: each inverter's gate and the pad beside it
+foreach gate [list $gate_a0 $gate_s $gate_a1] pad [list $pad_a0 $pad_s $pad_a1] \
+        bottom [list $n_top $inner_n_top $n_top] top [list $p_bottom $inner_p_bottom $p_bottom] {
+    draw::rect poly [expr {$gate - $half_gate}] $bottom [expr {$gate + $half_gate}] $top
+    draw::poly_contact $pad $pad_y
+}
+
+# S: the run over the s_n pad to MP0's gate, and the lane between the
+# pair's gates down to MN1
 draw::rect poly [expr {$gate_s - $half_gate}] $s_over_bottom [expr {$gate_0 + $half_gate}] $s_over_top
 draw::rect poly [expr {$gate_0 - $half_gate}] $s_bottom [expr {$gate_0 + $half_gate}] $inner_p_bottom
 draw::rect poly [expr {$gate_0 - $half_gate}] $s_bottom [expr {$gate_1 + $half_gate}] $s_top
@@ -160,64 +190,48 @@ draw::rect poly [expr {$gate_1 - $half_gate}] $s_n_high_bottom [expr {$pad_s_n_f
 draw::rect poly [expr {$pad_s_n_far - $half_gate}] $pad_y [expr {$pad_s_n_far + $half_gate}] $s_n_high_top
 draw::poly_contact $pad_s_n_far $pad_y
 
-# Output stage gates and their pads
+# m: the output gate and its pad
 draw::rect poly [expr {$gate_x - $half_gate}] $n_top [expr {$gate_x + $half_gate}] $p_bottom
-draw::poly_contact $pad_m_n $pad_y
-draw::rect poly $gate_x [expr {$pad_y - $half_gate}] $pad_m_n [expr {$pad_y + $half_gate}]
-draw::rect poly [expr {$gate_m - $half_gate}] $inner_n_top [expr {$gate_m + $half_gate}] $inner_p_bottom
-draw::poly_contact $pad_m $pad_y
-draw::rect poly $pad_m [expr {$pad_y - $half_gate}] $gate_m [expr {$pad_y + $half_gate}]
+draw::poly_contact $pad_x $pad_y
+draw::rect poly $pad_x $pad_bottom $gate_x $pad_top
 
-# s_n: the inverter's drains, the near pad and the jumper to the far pad
-draw::rect locali [expr {$s_n - $li}] $li_low [expr {$s_n + $li}] $li_high
-draw::rect locali [expr {$s_n - $li}] $pad_li_bottom [expr {$pad_s_n + $li}] $pad_li_top
-draw::rect locali [expr {$pad_s_n_far - $li}] $pad_li_bottom [expr {$pad_s_n_far + $li}] [expr {$s_n_track + $li}]
-draw::jumper $s_n_track $s_n $pad_s_n_far
+# a0_n: the wire at the left edge and the jumper to the pair's a0_n column
+draw::rect locali [expr {$a0_n - $li}] $li_low [expr {$a0_n + $li}] $li_high
+draw::rect locali [expr {$a0 - $li}] $li_low [expr {$a0 + $li}] $li_high
+draw::jumper $a0_n_track $a0_n $a0
 
-# m: the pair's shared drains and the jumper to MNM's and MPM's pad
+# s_n: the stepped wire, the near pad and the jumper to the far pad
+draw::rect locali $s_n_left $li_low [expr {$s_n_left + 2.0 * $li}] $li_high
+draw::rect locali $s_n_left $pad_li_bottom [expr {$pad_s_n + $li}] $pin_top
+draw::rect locali [expr {$pad_s_n_far - $li}] $pad_li_bottom [expr {$pad_s_n_far + $li}] $pin_top
+draw::jumper $s_n_track $pad_s_n $pad_s_n_far
+
+# a1_n: the wire of the right strip, joined to the pair's a1_n contacts
+# along the rails below and above the far pad
+draw::rect locali [expr {$a1_n - $li}] $li_low [expr {$a1_n + $li}] $li_high
+draw::rect locali [expr {$a1 - $li}] $li_low [expr {$a1_n + $li}] [expr {$li_low + 2.0 * $li}]
+draw::rect locali [expr {$a1 - $li}] [expr {$li_high - 2.0 * $li}] [expr {$a1_n + $li}] $li_high
+
+# m: the pair's shared drains and the jumper to the output pad
 draw::rect locali [expr {$m - $li}] $li_low [expr {$m + $li}] $li_high
-draw::rect locali [expr {$pad_m - $li}] [expr {$m_track - $li}] [expr {$pad_m + $li}] $pad_li_top
-draw::jumper $m_track $m $pad_m
-
-# m_n: the wire at the right edge, and a lane over m's pad to MNX's and
-# MPX's pad
-set m_n_bottom [expr {$pad_li_top + $li_space}]
-set m_n_top [expr {$m_n_bottom + 2.0 * $li}]
-draw::rect locali $m_n_left $li_low [expr {$m_n_left + 2.0 * $li}] $li_high
-draw::rect locali [expr {$pad_m_n - $li}] $m_n_bottom [expr {$m_n_left + 2.0 * $li}] $m_n_top
-draw::rect locali [expr {$pad_m_n - $li}] $pad_li_bottom [expr {$pad_m_n + $li}] $m_n_top
+draw::rect locali [expr {$pad_x - $li}] $pad_li_bottom [expr {$pad_x + $li}] [expr {$m_track + $li}]
+draw::jumper $m_track $m $pad_x
 
 # Supply contacts to the rails
-foreach {x y} [list $rail_inner [expr {$low_contact + $licon / 2.0}] $rail_x $yn] {
-    draw::rect locali [expr {$x - $li}] 0 [expr {$x + $li}] $y
+foreach x [list $rail_left $rail_right $source_x] {
+    draw::rect locali [expr {$x - $li}] 0 [expr {$x + $li}] [expr {$low_contact + $licon}]
+    draw::rect locali [expr {$x - $li}] $high_contact [expr {$x + $li}] $height
 }
-foreach x [list $rail_inner $rail_m] {
-    draw::rect locali [expr {$x - $li}] $y_inner_p [expr {$x + $li}] $height
-}
-
-# Pin wires.  A0, A1 and X widen to an li1 track above and below the pads
-# beside them.  A1 widens from its step, so that the step joins it at full
-# li1 width.
-set a0_clear_bottom [expr {$pad_li_bottom - $li_space}]
-set a0_clear_top [expr {$pad_li_top + $li_space}]
-set far_clear_bottom $a0_clear_bottom
-set far_clear_top [expr {$s_n_track + $li + $li_space}]
-set a1_left [expr {min($a1_track - $li, $a1_step)}]
-foreach {x left bottom top} [list $a0 [expr {$a0_track - $li}] $a0_clear_bottom $a0_clear_top \
-                                 $a1 $a1_left $far_clear_bottom $far_clear_top \
-                                 $x_out [expr {$x_track - $li}] $far_clear_bottom $far_clear_top] {
-    draw::rect locali $left $li_low [expr {$x + $li}] $bottom
-    draw::rect locali $left $top [expr {$x + $li}] $li_high
-}
-draw::rect locali [expr {$x_out - $li}] $li_low [expr {$x_out + $li}] $li_high
 
 # Labels and pins.  Each label crosses the midline, because a label wholly
 # inside one half would leave the body pin there without its port.
-draw::net_label s_n locali [expr {$s_n - $li}] $pad_li_bottom [expr {$s_n + $li}] $m_n_top
-draw::net_label m locali [expr {$m - $li}] $pad_li_bottom [expr {$m + $li}] $m_n_top
-draw::net_label m_n locali $m_n_left $pad_li_bottom [expr {$m_n_left + 2.0 * $li}] $m_n_top
-draw::pin S locali [expr {$pin_s - $li}] [expr {$m_track - $li}] [expr {$pad_s + $li}] [expr {$s_n_track + $li}]
-draw::pin A0 locali [expr {$a0 - $li}] $li_low [expr {$a0 + $li}] $li_high
-draw::pin A1 locali $a1_step $far_clear_bottom [expr {$a1_step + 2.0 * $li}] $far_clear_top
-draw::pin X locali [expr {$x_out - $li}] $yn [expr {$x_out + $li}] $yp
+set label_bottom $pad_li_bottom
+set label_top [expr {$m_track + $li}]
+foreach {name left} [list a0_n [expr {$a0_n - $li}] s_n $s_n_left m [expr {$m - $li}] a1_n [expr {$a1_n - $li}]] {
+    draw::net_label $name locali $left $label_bottom [expr {$left + 2.0 * $li}] $label_top
+}
+draw::pin A0 locali [expr {$pad_a0 - $li}] $pin_bottom $a0_pin_right $pin_top
+draw::pin S locali [expr {$pad_s - $li}] $pin_bottom $s_pin_right $pin_top
+draw::pin A1 locali [expr {$pad_a1 - $li}] $pin_bottom $a1_pin_right $pin_top
+draw::pin X locali [expr {$x_out - $li}] [expr {[lindex $tracks 0] - $li}] $x_pin_right [expr {[lindex $tracks end] + $li}]
 draw::rail_pins

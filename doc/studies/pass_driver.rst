@@ -9,10 +9,11 @@ output drives a cell's pass inputs.
 Cell
 ----
 
-X = S ? A1 : A0. An inner inverter gives s_n. The gate of MN0 (on s_n) and
-MP0 (on S) passes A0 onto m while S is low, and that of MN1 (on S) and MP1
-(on s_n) passes A1 while S is high. Two inverters buffer m, so that X is no
-pass node. A0 and A1 enter on the gates' diffusions.
+X = S ? A1 : A0. Inner inverters turn A0, A1 and S into a0_n, a1_n and s_n.
+The gate of MN0 (on s_n) and MP0 (on S) passes a0_n onto m while S is low,
+and that of MN1 (on S) and MP1 (on s_n) passes a1_n while S is high. The
+output inverter gives X = !m, so X is no pass node. Every pin reaches gates
+only.
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +21,117 @@ pass node. A0 and A1 enter on the gates' diffusions.
    * - Devices
      - Type and width (um)
      - Role
+   * - MNA0, MPA0 and MNA1, MPA1
+     - nfet 0.54, pfet_01v8_hvt 0.77 each
+     - A0 to a0_n and A1 to a1_n
    * - MNS, MPS
      - nfet 0.42, pfet_01v8_hvt 0.42
      - S to s_n
    * - MN0, MP0, MN1, MP1
      - nfet 0.42, pfet_01v8_hvt 0.42 each
      - the two transmission gates onto m
-   * - MNM, MPM
-     - nfet 0.42, pfet_01v8_hvt 0.42
-     - m to m_n
    * - MNX, MPX
      - nfet 0.54, pfet_01v8_hvt 0.77
-     - m_n to X
+     - m to X
 
-The cell is 9 sites wide (4.14 um), 9.8532 um2 against 11.26 um2 for
-sky130_fd_sc_hd mux2_1, a ratio of 0.875 where the target was 0.8. Each row
-needs three diffusion strips, and at the generator's contact pitch they fill
-3.88 um, more than the 3.68 um of 8 sites. The gates are the library's first
-crossed pair (``doc/template.rst``, Column types). m, s_n and m_n carry
-labels. ``tgmux2_pin_swap`` in ``tests/faults/`` exchanges S and A0 in the
+The first drawing put A0 and A1 on the gates' diffusions, with two inverters
+after m. Its select paths missed the ``pass_driver`` row by 13.3 % (tt),
+15.3 % (ss) and 13.6 % (fs), because the INV_1 that holds the conducting
+gate's data input sits in series with the gate while m swings, and no arc
+carries that resistance. The redrawn cell drives each gate from its own
+inverter, which the characterisation includes. The inversion moves to the
+data inputs, so one output inverter restores X where the first drawing
+needed two. This is the smallest structure that keeps the transmission gates
+and puts every pin on a gate, 12 devices against 10. A buffer of two
+inverters on each data input in front of the first drawing would take 14.
+The data inverters have the shared column's widths, as INV_1 does. A make of
+the cell with minimum devices there (0.42 um each) gave an A0 to X fall of
+252 ps at tt and 433 ps at ss (0.1 ns, 4 fF), against 190 ps and 304 ps at
+the widths drawn, for 0.5 fF more on each data pin.
+
+Layout
+------
+
+The cell is three diffusion strips, as the first drawing was. The left strip
+holds the A0 and S inverters, the middle one the gates as a crossed pair
+(``doc/template.rst``, Column types) and the right one the A1 and output
+inverters. Each inverter's pad sits in the channel beside a rail contact
+column, and two pads in one strip keep 0.48 um of poly spacing between them.
+a0_n crosses the left strip on a met1 jumper along the lowest track, s_n
+joins the pair's two pads on a second and m reaches the output pad on a
+third. a1_n joins the pair's right contacts along both rails. a0_n, s_n, m
+and a1_n carry labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Width (um)
+   * - Left strip, A0 and S inverters
+     - 1.39
+   * - Crossed pair
+     - 1.17
+   * - Right strip, A1 and output inverters
+     - 1.69
+   * - Two gaps between strips and two edge margins
+     - 0.81
+
+The cell is 11 sites wide (5.06 um), 12.0428 um2 against 11.26 um2 for
+sky130_fd_sc_hd mux2_1, a ratio of 1.07. The 0.8 target is missed by 0.27,
+where the first drawing (9 sites, 0.875) missed it by 0.075. The two data
+inverters add a gate column and a pad each, and the output stage loses one
+inverter. The output pad must keep the poly spacing to A1's pad and the li1
+spacing to the A1 pin, and the X wire beyond it must reach an li1 track, so
+the cell needs at least 4.87 um, past the 4.60 um of 10 sites. ``tgmux2_pin_swap`` in ``tests/faults/`` exchanges S and A0 in the
 generator's pin labels and the schematic together, and sign-off's ``logic``
 check catches it.
+
+Delays from the Liberty files, at a 0.1 ns input slew and a 4 fF load, of
+the first drawing (commit 12a639d) and of this tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - tt, first (ps)
+     - tt, redrawn (ps)
+     - ss, first (ps)
+     - ss, redrawn (ps)
+   * - S to X with A0 high, X rising
+     - 200.1
+     - 219.7
+     - 312.8
+     - 349.6
+   * - S to X with A0 high, X falling
+     - 166.8
+     - 168.9
+     - 270.3
+     - 281.2
+   * - S to X with A1 high, X rising
+     - 195.4
+     - 126.4
+     - 318.4
+     - 192.7
+   * - S to X with A1 high, X falling
+     - 260.2
+     - 178.1
+     - 427.5
+     - 285.1
+   * - A0 to X, X rising
+     - 155.8
+     - 153.5
+     - 251.6
+     - 240.3
+   * - A0 to X, X falling
+     - 170.2
+     - 189.8
+     - 274.3
+     - 304.1
+
+The slowest select arc is 16 % faster at tt and 18 % faster at ss. The A0
+fall arc is 12 % slower at tt and 11 % slower at ss, because its path now
+holds the data inverter, which the first drawing left to the driver outside
+the cell. A0's capacitance falls from 4.50 fF to 2.07 fF at tt.
 
 Driver study
 ------------
@@ -49,7 +140,9 @@ Driver study
 each CI corner. For every cell with pass inputs it builds one netlist of
 paths, times each path in OpenSTA on the corner's committed Liberty and
 simulates the same paths in ngspice on the extracted cells, with a 0.1 ns
-input ramp and a 4 fF load on the output.
+input ramp and a 4 fF load on the output. Since the redraw the only pass
+input of the library is PTNAND2_1's B, so the bench names PTNAND2_1, and the
+study stops with an error when no cell of the table has a pass input.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +163,16 @@ relative error of OpenSTA's path delay against ngspice's, and the study
 names the pass inputs that a path over the row's 10 % blames: a pass path
 its own input, and a gate path the pass inputs held while it switched.
 
+``--hold CELL=PIN,PIN`` times one cell alone, with INV_1 driving the named
+inputs as if they were its pass inputs. The output then calls their paths
+pass paths. This runs the gate-path method on a cell that has no pass input
+left.
+
 Results
 -------
 
-The worst paths below are those of ``signoff run signoff/atpex7t.toml`` on
-this tree.
+The bench figures are those of ``signoff run signoff/atpex7t.toml`` on this
+tree.
 
 .. list-table::
    :header-rows: 1
@@ -82,29 +180,44 @@ this tree.
    * - Corner
      - error_pct
      - Worst path
-     - Worst pass path
    * - tt
-     - 13.3
-     - S to X, A1 high, S rising: OpenSTA 195.4 ps, ngspice 225.2 ps
-     - A0 to X, input falling: 3.6 %
+     - 2.96
+     - B to Y of PTNAND2_1 with A high, input rising: OpenSTA 182.6 ps,
+       ngspice 177.3 ps
    * - ss
-     - 15.3
-     - S to X, A0 high, S falling: OpenSTA 312.9 ps, ngspice 369.3 ps
-     - B of PTNAND2_1, input rising: 3.4 %
+     - 3.47
+     - B to Y of PTNAND2_1 with A high, input rising: OpenSTA 265.7 ps,
+       ngspice 275.2 ps
    * - fs
-     - 13.6
-     - S to X, A0 high, S falling: OpenSTA 182.7 ps, ngspice 211.4 ps
-     - A0 to X, input rising: 1.8 %
+     - 1.24
+     - A to Y of PTNAND2_1 with B high, input rising: OpenSTA 952.3 ps,
+       ngspice 964.3 ps
 
-Every pass path stays within 4 %, and PTNAND2_1's gate path within 2 %.
-TGMUX2_1's select paths miss the row at every corner. Its S arcs were
-characterised with ideal sources on A0 and A1, but in a block the INV_1 that
-drives the conducting gate's data input sits in series with it while m
-swings, and OpenSTA has no arc that carries that resistance. This is the
-second review's case 4. The plan's remedy is a buffer on A0 and A1 inside
-the cell, which makes them gate inputs and grows the cell. That variant is
-not drawn yet, so the row ``atpex7t:spec:pass_driver`` stays pending with
-these figures.
+The bench no longer times a select path, so the gate-path method ran once by
+hand on each drawing, with S switching and INV_1 holding A0 and A1: ``python3
+studies/pass_driver.py --corner CORNER --hold TGMUX2_1=A0,A1`` on this tree,
+and ``python3 studies/pass_driver.py --corner CORNER`` on a build of commit
+12a639d, where A0 and A1 were pass inputs. The table gives the worst select
+path of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First drawing: path, OpenSTA, ngspice, error
+     - Redrawn: path, OpenSTA, ngspice, error
+   * - tt
+     - A1 high, S rising: 195.4 ps, 225.2 ps, 13.25 %
+     - A1 high, S falling: 178.1 ps, 177.7 ps, 0.22 %
+   * - ss
+     - A0 high, S falling: 312.9 ps, 369.3 ps, 15.27 %
+     - A0 high, S rising: 281.1 ps, 282.8 ps, 0.58 %
+   * - fs
+     - A0 high, S falling: 182.7 ps, 211.4 ps, 13.59 %
+     - A0 high, S rising: 181.0 ps, 181.5 ps, 0.27 %
+
+In the same runs the paths in which INV_1 drives A0 or A1 of the redrawn
+cell stayed within 0.47 % (tt), 1.20 % (ss) and 1.04 % (fs).
 
 Checks of the study
 -------------------
@@ -113,5 +226,7 @@ Checks of the study
 PTNAND2_1's B, with the sum of the two Liberty lookups made by hand within
 0.5 %, and reruns ngspice with half the time step, requiring each delay
 within 1 % or 0.5 ps. It also holds a path that OpenSTA cannot time, a
-missing Liberty, a garbled OpenSTA line and a garbled ngspice value, each of
-which stops the study.
+missing Liberty, a garbled OpenSTA line, a garbled ngspice value and a table
+with no pass input, each of which stops the study, and a ``--hold`` that
+names an unknown cell, a pin that is not an input or no pin list, each of
+which fails.

@@ -30,7 +30,7 @@ LVS on its GDS.
 |---|---|---|---|
 | INV_1 | Y = !A | 3 | 3.2844 |
 | PTNAND2_1 | Y = !(A & B), an nfet pass network with a level restorer (`doc/studies/restorer.rst`) | 8 | 8.7584 |
-| TGMUX2_1 | X = S ? A1 : A0, two transmission gates and a static output stage (`doc/studies/pass_driver.rst`) | 9 | 9.8532 |
+| TGMUX2_1 | X = S ? A1 : A0, inner inverters on every input, two transmission gates and a static output stage (`doc/studies/pass_driver.rst`) | 11 | 12.0428 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 |
 | FILL_1 | rails, wells and implants | 1 | 1.0948 |
 
