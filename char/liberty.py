@@ -9,7 +9,7 @@ writer and the tests.
 import re
 
 from . import config
-from .logic import when
+from .logic import Expression, LogicError, flip, when
 
 
 class LibertyError(Exception):
@@ -74,6 +74,41 @@ def check_leakage(logic, leakage, cell):
         raise LibertyError(f"{cell}: no leakage for {', '.join(missing)}")
 
 
+def check_input_power(cell, logic, entries, slews):
+    """One group for each state in which an input toggles and moves no output, and none for any other.
+
+    A group whose `when` also holds where the input moves an output would be
+    applied on top of the output's groups, which already hold that toggle.
+    """
+    covered = {pin: [] for pin in cell.inputs()}
+    for entry in entries:
+        pin = entry.get("pin")
+        if pin not in covered:
+            raise LibertyError(f"{cell.name}: input power is given for {pin}, which is not an input")
+        for kind in ("rise_power", "fall_power"):
+            if len(entry.get(kind, [])) != len(slews):
+                raise LibertyError(f"{cell.name}: {pin}'s {kind} when {entry.get('when')} has"
+                                   f" {len(entry.get(kind, []))} values, not {len(slews)}")
+        try:
+            condition = Expression(entry["when"]) if entry.get("when") else None
+        except (KeyError, LogicError) as error:
+            raise LibertyError(f"{cell.name}: cannot read the input power condition of {pin}: {error}") from None
+        for state in logic.states():
+            if state[pin] != 0 or (condition and not condition.value(state)):
+                continue
+            partners = logic.partners(pin, state)
+            if logic.outputs(state) != logic.outputs(flip(state, (pin,) + partners)):
+                raise LibertyError(f"{cell.name}: {pin}'s input power when '{entry.get('when', '')}' holds in"
+                                   f" {when(state)}, where {pin} moves an output")
+            covered[pin].append(when(state))
+    for pin in cell.inputs():
+        missing = [when(state) for state in logic.quiet(pin) if when(state) not in covered[pin]]
+        if missing:
+            raise LibertyError(f"{cell.name}: no input power for {pin} from {', '.join(missing)}")
+        if len(covered[pin]) != len(set(covered[pin])):
+            raise LibertyError(f"{cell.name}: two input power groups of {pin} hold in one state")
+
+
 def write(results, cells, areas, corner, generator):
     """The text of one corner's Liberty file."""
     name = corner.library_name()
@@ -117,6 +152,10 @@ def write(results, cells, areas, corner, generator):
             out.line(f"index_1 ({quoted_list(grid['slews'])});")
             out.line(f"index_2 ({quoted_list(grid['loads'])});")
             out.close()
+        out.open('power_lut_template ("passive_energy_template")')
+        out.line("variable_1 : input_transition_time;")
+        out.line(f"index_1 ({quoted_list(grid['slews'])});")
+        out.close()
 
     for cell in cells.values():
         if cell.name not in results["cells"]:
@@ -124,6 +163,10 @@ def write(results, cells, areas, corner, generator):
         figures = results["cells"][cell.name]
         logic = cell.logic()
         check_leakage(logic, figures["leakage"], cell.name)
+        if cell.inputs():
+            if "input_power" not in figures:
+                raise LibertyError(f"{cell.name} has no input power at {corner.name}")
+            check_input_power(cell, logic, figures["input_power"], grid["slews"])
         out.open(f'cell ("{cell.name}")')
         out.line(f"area : {number(areas[cell.name])};")
         mean = sum(entry["power"] for entry in figures["leakage"]) / len(figures["leakage"])
@@ -145,6 +188,15 @@ def write(results, cells, areas, corner, generator):
             out.line(f"fall_capacitance : {number(capacitance['fall_capacitance'])};")
             out.line(f"max_transition : {number(config.MAX_TRANSITION)};")
             related(out, cell)
+            for entry in figures["input_power"]:
+                if entry["pin"] != pin:
+                    continue
+                out.open("internal_power ()")
+                if entry["when"]:
+                    out.line(f'when : "{entry["when"]}";')
+                out.table("rise_power", "passive_energy_template", [entry["rise_power"]])
+                out.table("fall_power", "passive_energy_template", [entry["fall_power"]])
+                out.close()
             out.close()
         for pin in cell.outputs():
             output_pin(out, cell, pin, figures)

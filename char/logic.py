@@ -201,6 +201,17 @@ class Logic:
                                  + ", ".join("+".join(group) or "nothing" for group in found))
         raise LogicError(f"{pin} cannot switch from {when(state)} to any legal state")
 
+    def quiet(self, pin):
+        """The states, with `pin` low, from which `pin` and its partners switch and no output moves."""
+        found = []
+        for state in self.states():
+            if state[pin] != 0:
+                continue
+            partners = self.partners(pin, state)
+            if self.outputs(state) == self.outputs(flip(state, (pin,) + partners)):
+                found.append(state)
+        return found
+
     def arcs(self):
         """One arc for each input, output and sense, with the states that give it."""
         arcs = []

@@ -261,6 +261,7 @@ class Characteriser:
             if cell.inputs():
                 result["pins"] = self.capacitance(bench)
             self.arcs(bench, arcs, result)
+            result["input_power"] = self.input_power(bench)
         finally:
             self.session.batch(["remcirc"], [], f"{cell.name} remove")
         result["seconds"] = round(time.monotonic() - started, 1)
@@ -304,6 +305,31 @@ class Characteriser:
                 fall.append(-figures["down"]["charge"] / bench.vdd)
             pins[pin] = {"rise_capacitance": max(rise), "fall_capacitance": max(fall)}
         return pins
+
+    def input_power(self, bench):
+        """Energy of each input toggling from each state that moves no output, along the slew axis, pJ.
+
+        The outputs keep the smallest load, since no output moves.
+        """
+        figures = []
+        if not bench.cell.inputs():
+            return figures
+        if self.slews is None:
+            raise TableError(f"{bench.cell.name} comes before any cell with an arc has sized the grid")
+        loads = {name: self.loads[0] for name in bench.cell.outputs()}
+        for pin in bench.cell.inputs():
+            for state in bench.logic.quiet(pin):
+                partners = bench.logic.partners(pin, state)
+                side = {other: level for other, level in state.items() if other != pin and other not in partners}
+                entry = {"pin": pin, "when": when(side), "rise_power": [], "fall_power": []}
+                for slew in self.slews:
+                    where = f"{bench.cell.name} input power {pin} from {when(state)} slew {slew:g} ns"
+                    edges = bench.edges(self.session, pin, partners, state, slew, loads,
+                                        first_guess(slew, self.loads[0]), where)
+                    entry["rise_power"].append(edges["up"]["energy"])
+                    entry["fall_power"].append(edges["down"]["energy"])
+                figures.append(entry)
+        return figures
 
     def arcs(self, bench, arcs, result):
         energy = {}

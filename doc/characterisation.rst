@@ -81,6 +81,11 @@ input in the tables is such a ramp. Units are ns, pF, pJ, nW and V.
      - Energy from VPWR and VPB over each edge, less the settled power over
        the same time, less the load's C VDD\ :sup:`2` on edges where the
        output rises. Each table point is the mean over the arc's side states.
+   * - Input energy
+     - The same energy for an input that toggles from a state in which no
+       output moves, at each grid slew with the outputs at the smallest
+       load. Each such state has its own group under the input pin, with
+       the other inputs' levels as its ``when``.
    * - Largest load
      - The load at which the slower output transition reaches the library's
        1.5 ns from a 1.5 ns input, never past the grid's end.
@@ -196,6 +201,45 @@ input slew of 0.1 ns and a load of 4 fF.
      - 38.6
      - 6.5
      - 14.5
+
+An input that toggles without moving an output still switches the cell's
+inner inverters. OpenSTA applies an input pin's group on every toggle for
+which its ``when`` holds, and adds it to the output's groups. A group
+without ``when``, or one mean over all states, would therefore count again
+the toggles that the output's groups already hold, so each state in which
+no output moves has a group of its own and no other state has one. The
+writer refuses any other set of groups. At tt and the grid slew of 0.134 ns
+the committed Liberty gives these energies.
+
+.. list-table:: Input energy at tt when no output moves
+   :header-rows: 1
+
+   * - Input and state
+     - Rising input (fJ)
+     - Falling input (fJ)
+     - A cycle (fJ)
+   * - PTNAND2_1 A, B low
+     - -1.08
+     - 7.83
+     - 6.75
+   * - PTNAND2_1 B, A low
+     - -0.17
+     - 0.17
+     - 0.00
+   * - TGMUX2_1 S, A0 and A1 low
+     - 0.73
+     - 8.60
+     - 9.33
+   * - TGMUX2_1 S, A0 and A1 high
+     - -0.49
+     - 9.79
+     - 9.30
+
+``tests/test_input_power.py`` simulates PTNAND2_1's A with B low again in a
+deck of its own, with 10 ns windows and the held state's power taken at the
+end of each. It gave -0.91 fJ for the rising input and 7.60 fJ for the
+falling one, and requires the Liberty within 15 %, or 0.2 fJ where that is
+more.
 
 ``doc/hand_calculations.rst`` compares INV_1's input capacitance and one fall
 energy at tt with hand calculations. The fs section is slow n and fast p as

@@ -9,6 +9,7 @@ import unittest
 from char import config, liberty, verilog
 from char.cells import load_table
 from char.liberty import LibertyError
+from char.logic import Expression, flip, when
 
 SLEWS = [0.01, 0.03, 0.1, 0.3, 1.0, 1.2, 1.5]
 LOADS = [0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064]
@@ -31,10 +32,14 @@ def results(cells, delays=None):
                          "rise_transition": grid(0.02), "fall_transition": grid(0.02)})
         power = [{"pin": pin, "output": output, "rise_power": grid(0.005), "fall_power": grid(-0.001)}
                  for pin, output in sorted({(arc["pin"], arc["output"]) for arc in arcs})]
+        quiet = [{"pin": pin, "when": when({other: level for other, level in state.items() if other != pin}),
+                  "rise_power": [0.001] * len(SLEWS), "fall_power": [0.004] * len(SLEWS)}
+                 for pin in cell.inputs() for state in logic.quiet(pin)]
         figures[cell.name] = {
             "leakage": [{"state": state, "power": 0.001} for state in logic.states()],
             "pins": {pin: {"rise_capacitance": 0.002, "fall_capacitance": 0.0021} for pin in cell.inputs()},
-            "arcs": arcs, "power": power, "max_capacitance": {pin: 0.064 for pin in cell.outputs()}}
+            "arcs": arcs, "power": power, "input_power": quiet,
+            "max_capacitance": {pin: 0.064 for pin in cell.outputs()}}
     return {"grid": {"slews": SLEWS, "loads": LOADS}, "cells": figures}
 
 
@@ -76,6 +81,45 @@ class LibertyTest(unittest.TestCase):
         figures = results(self.cells)
         del figures["cells"]["MUX2"]
         with self.assertRaisesRegex(LibertyError, "MUX2 has no results"):
+            liberty.write(figures, self.cells, self.areas, self.corner, "a test")
+
+    def conditions(self, figures, cell, pin):
+        library = liberty.read(liberty.write(figures, self.cells, self.areas, self.corner, "a test"))
+        return sorted(group.attributes.get("when", "") for group in
+                      library.one("cell", cell).one("pin", pin).find("internal_power"))
+
+    def test_input_power_one_group_for_each_quiet_state(self):
+        figures = results(self.cells)
+        self.assertEqual(self.conditions(figures, "MUX2", "S"), ["!A0&!A1", "A0&A1"])
+        self.assertEqual(self.conditions(figures, "NAND2", "A"), ["!B"])
+        self.assertEqual(self.conditions(figures, "XOR2DR", "A"), [])
+
+    def test_input_power_where_the_input_moves_an_output_fails(self):
+        for condition in ("B", ""):
+            figures = results(self.cells)
+            figures["cells"]["NAND2"]["input_power"].append(
+                {"pin": "A", "when": condition, "rise_power": [0.001] * len(SLEWS), "fall_power": [0.001] * len(SLEWS)})
+            with self.assertRaisesRegex(LibertyError, "NAND2: A's input power when '.*' holds in !A&B, where A moves"):
+                liberty.write(figures, self.cells, self.areas, self.corner, "a test")
+
+    def test_missing_input_power_fails(self):
+        figures = results(self.cells)
+        figures["cells"]["NAND2"]["input_power"] = [entry for entry in figures["cells"]["NAND2"]["input_power"]
+                                                    if entry["pin"] != "B"]
+        with self.assertRaisesRegex(LibertyError, "NAND2: no input power for B from !A&!B"):
+            liberty.write(figures, self.cells, self.areas, self.corner, "a test")
+        del figures["cells"]["NAND2"]["input_power"]
+        with self.assertRaisesRegex(LibertyError, "NAND2 has no input power at tt"):
+            liberty.write(figures, self.cells, self.areas, self.corner, "a test")
+
+    def test_garbled_input_power_fails(self):
+        figures = results(self.cells)
+        figures["cells"]["MUX2"]["input_power"][0]["when"] = "A0&"
+        with self.assertRaisesRegex(LibertyError, "cannot read the input power condition"):
+            liberty.write(figures, self.cells, self.areas, self.corner, "a test")
+        figures = results(self.cells)
+        figures["cells"]["MUX2"]["input_power"][0]["rise_power"].pop()
+        with self.assertRaisesRegex(LibertyError, "has 6 values, not 7"):
             liberty.write(figures, self.cells, self.areas, self.corner, "a test")
 
     def test_garbled_liberty(self):
@@ -143,6 +187,26 @@ endmodule
 
 
 class CommittedViewsTest(unittest.TestCase):
+    def test_input_power_applies_only_where_no_output_moves(self):
+        # OpenSTA adds an input's groups whose condition holds to the output's
+        # groups, so a toggle that moves an output must match none of them.
+        cells = load_table("cells/cells.tcl")
+        with open("lib/atpex7t__tt_025C_1v80.lib") as handle:
+            library = liberty.read(handle.read())
+        for cell in cells.values():
+            logic = cell.logic()
+            for pin in cell.inputs():
+                groups = library.one("cell", cell.name).one("pin", pin).find("internal_power")
+                conditions = [Expression(group.attributes["when"]) for group in groups]
+                for state in logic.states():
+                    if state[pin] != 0:
+                        continue
+                    partners = logic.partners(pin, state)
+                    moves = logic.outputs(state) != logic.outputs(flip(state, (pin,) + partners))
+                    holding = [condition.text for condition in conditions if condition.value(state)]
+                    self.assertEqual(len(holding), 0 if moves else 1, f"{cell.name} {pin} from {when(state)}")
+
+
     def test_specify_delays_are_the_tt_tables_middle(self):
         cells = load_table("cells/cells.tcl")
         with open("lib/atpex7t__tt_025C_1v80.lib") as handle:
