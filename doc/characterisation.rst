@@ -259,3 +259,80 @@ Each corner took 53 to 54 s of wall time and as much CPU time in ``make
 INV_1 took 2 s of it, PTNAND2_1 7 to 8 s and TGMUX2_1 44 s, whose data inputs
 each have two side states and whose select has an arc of each sense. The CI log prints
 each cell's time and each corner's wall and CPU time.
+
+Pass-input capacitance
+----------------------
+
+A pin capacitance in the Liberty is charge over swing, and for a pass input
+it is that of the worst state. For PTNAND2_1's B that state has A high, so
+the fall figure takes in MPASS, the node x behind it and the restorer's fight
+over the whole swing. A driver's delay depends only on the charge it moves
+before B crosses 50 %.
+
+``studies/effective_capacitance.py`` measures the capacitance that INV_1
+sees. At tt and ss an INV_1 driven by a 0.1 ns ideal ramp drives B, with A
+held high and 4 fF on Y, and in the same transient INV_1s from the same ramp
+drive plain capacitors from 0.25 fF to 8 fF in steps of 0.25 fF. For each
+edge of B the study takes INV_1's delay from the input's 50 % to B's 50 %
+and interpolates linearly in the sweep for the capacitor that gives the same
+delay. A delay outside the sweep stops the study, as does a missing netlist
+or a value that ngspice does not give. An edge whose Liberty figure is more
+than 1.35 times the effective one is a miss.
+
+The figures are those of ``python3 studies/effective_capacitance.py`` on
+this tree. The column x gives the level of x when B crosses 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge of B
+     - INV_1 delay (ps)
+     - x (V)
+     - Effective (fF)
+     - Liberty (fF)
+     - Liberty over effective
+   * - tt
+     - fall
+     - 27.9
+     - 1.78
+     - 0.62
+     - 6.80
+     - 11.01
+   * - tt
+     - rise
+     - 75.2
+     - 0.60
+     - 3.18
+     - 2.82
+     - 0.89
+   * - ss
+     - fall
+     - 41.2
+     - 1.58
+     - 0.65
+     - 6.43
+     - 9.92
+   * - ss
+     - rise
+     - 96.6
+     - 0.49
+     - 3.04
+     - 2.81
+     - 0.92
+
+B's fall is a miss at tt and at ss. While B falls to 50 %, x stays within
+20 mV of VDD, so the discharge of x and the restorer's fight that the
+Liberty figure holds come after the point that sets INV_1's delay. OpenSTA
+loads INV_1 with the Liberty figure and so times INV_1 slow when it pulls B
+low. On the rise x follows B through MPASS, and INV_1 sees more than the
+Liberty gives, which the bound does not count. The Liberty is unchanged.
+
+``tests/test_effective_capacitance.py`` checks the interpolation on a case
+with a known answer, refuses a delay just outside the sweep on either side,
+and stops on a missing netlist and on a garbled ngspice value. At tt it
+requires the effective capacitance of each edge to lie within 25 % of the
+load at which INV_1's own tt ``cell_fall`` or ``cell_rise`` table gives the
+measured delay at the study's input slew. It also asserts that B's Liberty
+fall figure at tt is within the bound, as an expected failure, so that
+``tests/run.py`` lists the miss without failing.
