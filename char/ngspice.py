@@ -69,6 +69,10 @@ class Session:
 
     def batch(self, commands, expected, where):
         """Run commands and return the figures that `expected` names."""
+        return parse(self.output(commands, where), expected, where)
+
+    def output(self, commands, where):
+        """Run commands and return ngspice's output lines, unchecked."""
         self.count += 1
         mark = f"sync {self.count}"
         try:
@@ -87,7 +91,7 @@ class Session:
             lines.append(line)
         self.log.write("".join(lines))
         self.log.flush()
-        return parse(lines, expected, where)
+        return lines
 
     def close(self):
         """End the session; give ngspice's CPU seconds."""

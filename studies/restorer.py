@@ -24,7 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from char import config  # noqa: E402
-from char.ngspice import Session, SimulationError  # noqa: E402
+from char.ngspice import NUMBER, Session, SimulationError, parse  # noqa: E402
 
 NETLISTS = os.path.join(ROOT, "build", "extracted")
 
@@ -43,6 +43,9 @@ SF = config.Corner("sf", "sf", 1.8, 25, "lib/atpex7t__sf_025C_1v80.lib")
 
 # Bisection steps for the simulated width limit.
 BISECTION_STEPS = 30
+
+# A figure as a bench prints it.
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 class StudyError(Exception):
@@ -108,19 +111,47 @@ def remove_restorer(text):
     return "\n".join(lines) + "\n"
 
 
-def bench_circuit(name):
-    """The circuit lines of a sign-off bench, without its title and control block."""
+def bench_parts(name):
+    """The circuit lines and the control commands of a sign-off bench, without its title."""
     text = read(os.path.join(ROOT, "benches", f"{name}.sp"))
-    lines, inside = [], False
+    circuit, control, inside = [], [], False
     for line in text.splitlines()[1:]:
         stripped = line.strip().lower()
         if stripped == ".control":
             inside = True
         elif stripped == ".endc":
             inside = False
-        elif not inside and stripped != ".end":
-            lines.append(line)
-    return lines
+        elif inside:
+            control.append(line)
+        elif stripped != ".end":
+            circuit.append(line)
+    return circuit, control
+
+
+def printed(lines, names, where):
+    """The figures `names` from a bench's lines `name = number`, each printed once."""
+    figures = {}
+    for line in lines:
+        match = PRINTED.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in figures:
+            raise StudyError(f"{where}: the bench prints {name} twice")
+        if not NUMBER.match(text):
+            raise StudyError(f"{where}: cannot read the line '{line.strip()}'")
+        figures[name] = float(text)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise StudyError(f"{where}: the bench printed no {', '.join(missing)}")
+    return figures
+
+
+def run_bench(session, name, names, where):
+    """Run a bench's control commands in a session that holds its deck, and read the figures it prints."""
+    lines = session.output(bench_parts(name)[1], where)
+    parse(lines, [], where)
+    return printed(lines, names, where)
 
 
 def deck(corner, options, ptnand2, bench, parameters=""):
@@ -131,7 +162,7 @@ def deck(corner, options, ptnand2, bench, parameters=""):
                       f".options {options}",
                       f".temp {corner.temp:g}",
                       f".param vdd={corner.vdd:g} {parameters}"]
-                     + bench_circuit(bench) + [".end", ""])
+                     + bench_parts(bench)[0] + [".end", ""])
 
 
 def largest_holding(widths, holds):
@@ -226,16 +257,37 @@ def study_range(corners, options, folder):
     return rows
 
 
-def fit_square_law(gate_voltages, currents, vds, width, length):
-    """k' (A/V2) and Vt (V) of Id = k' W/L ((Vgs - Vt) Vds - Vds2/2), by least squares."""
-    if len(gate_voltages) < 2:
-        raise StudyError("a fit needs two points at least")
-    slope, intercept = numpy.polyfit(gate_voltages, currents, 1)
+def line_fit(points, vds, width, length):
+    """k' and Vt of a straight line through (gate voltage, current) points."""
+    gates, currents = zip(*points)
+    slope, intercept = numpy.polyfit(gates, currents, 1)
     k = slope / (width / length * vds)
     if k <= 0:
         raise StudyError(f"the fitted k' is {k:g}, not positive")
     vt = -(intercept / (k * width / length) + vds * vds / 2) / vds
     return k, vt
+
+
+def fit_square_law(gate_voltages, currents, vds, width, length):
+    """k' (A/V2) and Vt (V) of Id = k' W/L ((Vgs - Vt) Vds - Vds2/2), by least squares.
+
+    Only linear-region points, with an overdrive Vgs - Vt of at least Vds, are
+    fitted. The first fit takes every point, and each later fit drops the
+    points that the previous Vt puts in saturation, until every point left is
+    linear under its own fit.
+    """
+    if len(gate_voltages) < 2:
+        raise StudyError("a fit needs two points at least")
+    points = list(zip(gate_voltages, currents))
+    while True:
+        k, vt = line_fit(points, vds, width, length)
+        linear = [(gate, current) for gate, current in points if gate - vt >= vds]
+        if len(linear) == len(points):
+            return k, vt
+        if len(linear) < 2:
+            raise StudyError(f"linear-region points at Vt = {vt:.3f} V: {len(linear)} of {len(gate_voltages)}, "
+                             f"and a fit needs two at least")
+        points = linear
 
 
 def hand_limit(kn, vtn, kp, vtp, wn, vdd):
@@ -328,7 +380,7 @@ def bisect(function, low, high, steps=BISECTION_STEPS):
 
 
 def study_static(corners, options, folder):
-    """Static-current figures with the restorer and without it, at each corner."""
+    """Static-current figures of the bench with the restorer and without it, at each corner."""
     netlist = read(os.path.join(NETLISTS, "PTNAND2_1.spice"))
     rows = []
     for corner in corners:
@@ -340,22 +392,13 @@ def study_static(corners, options, folder):
             session = Session(folder, os.path.join(folder, f"static_{name}_{corner.name}.log"))
             try:
                 session.batch([f"source {os.path.basename(path)}"], [], f"{corner.name} {name} source")
-                states = [f"meas tran i{state} avg i(vs{state}) from=510n to=1010n"
-                          for state in ("00", "01", "10", "11")]
-                values = session.batch(
-                    ["tran 1n 1.01u"] + states +
-                    ["meas tran iinv0 avg i(vi0) from=510n to=1010n",
-                     "meas tran iinv1 avg i(vi1) from=510n to=1010n",
-                     "meas tran x_high find v(x11.x) at=1010n",
-                     "let worst = -min(min(i00, i01), min(i10, i11))", "let inverter = -(iinv0 + iinv1) / 2",
-                     "echo value worst = $&worst", "echo value inverter = $&inverter",
-                     "echo value x_high = $&x_high"],
-                    ["worst", "inverter", "x_high"], f"{corner.name} static current {name} the restorer")
+                figures[name] = run_bench(session, "static_current", ["worst_pa", "inverter_pa", "ratio", "x_high"],
+                                          f"{corner.name} static current {name} the restorer")
             finally:
                 session.close()
-            figures[name] = values
-        rows.append((corner.name, figures["with"]["worst"] * 1e12, figures["without"]["worst"] * 1e12,
-                     figures["with"]["inverter"] * 1e12, figures["with"]["x_high"], figures["without"]["x_high"]))
+        rows.append((corner.name, figures["with"]["worst_pa"], figures["without"]["worst_pa"],
+                     figures["with"]["inverter_pa"], figures["with"]["ratio"], figures["without"]["ratio"],
+                     figures["with"]["x_high"], figures["without"]["x_high"]))
     return rows
 
 
@@ -377,10 +420,8 @@ def main(argv=None):
                     print("%-6s  %12.1f  %5.3f  %12.1f  %5.3f  %7.2f  %12.2f  %5.2f" % (row + (row[5] / row[6],)))
             else:
                 print("corner  with_pA  without_pA  inv_1_pA  ratio_with  ratio_without  x_with_V  x_without_V")
-                for name, with_pa, without_pa, inverter, x_with, x_without in study_static(ci, options, folder):
-                    print("%-6s  %7.2f  %10.1f  %8.3f  %10.2f  %13.0f  %8.3f  %11.3f" % (
-                        name, with_pa, without_pa, inverter, with_pa / inverter, without_pa / inverter,
-                        x_with, x_without))
+                for row in study_static(ci, options, folder):
+                    print("%-6s  %7.2f  %10.1f  %8.3f  %10.2f  %13.0f  %8.3f  %11.3f" % row)
     except (StudyError, SimulationError, config.ConfigError) as error:
         print(f"restorer: {error}", file=sys.stderr)
         return 1

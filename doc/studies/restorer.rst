@@ -68,15 +68,24 @@ the extracted INV_1, and MLOW alone. Its figure ``x_fraction`` is the higher
 x over VDD. In a transient A is high, B's INV_1 driver pulls B low, and
 ``flip_ns`` runs from the driver's input edge to Y past 90 % of VDD.
 
-``benches/static_current.sp`` raises the inputs of one PTNAND2_1 a state at
-10 ns and averages each cell's supply current from 0.5 to 1 us after that
-edge. Its figure ``ratio`` is the worst state's current over the mean of
-INV_1's two states in the same deck. A transient is needed because at an
-operating point the pass nfet's subthreshold current lifts x to VDD and
+``benches/static_current.sp`` holds four PTNAND2_1 instances, one for each
+input state, each with its own supply and input sources. The inputs that are
+high in a state rise at 10 ns, and each source's current is averaged from
+0.5 to 1 us after that edge. A state's current counts the supply and every
+input source held at VDD, since a source at 0 V delivers no power. With A
+low and B high, current flows from B's source into MPASS's diffusion, so a
+count of the supply alone misses part of that state's current. The two INV_1
+instances, input low and input high, are counted alike. The bench prints
+each state's current, and its figure ``ratio`` is the worst state's current
+over the mean of INV_1's two states in the same deck. It also prints
+``restored_op_pa``, the current of the state with A and B high at an
+operating point, counted in the same way. A transient is needed because at
+an operating point the pass nfet's subthreshold current lifts x to VDD and
 hides a missing restorer.
 
-The figures below are those of ``signoff run signoff/atpex7t.toml`` on this
-tree. The x levels come from the flip transient before and after B falls.
+The figures below are those of ``signoff run signoff/atpex7t.toml --only
+spec,faults`` on the build of this tree. The x levels come from the flip
+transient before and after B falls.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +103,7 @@ tree. The x levels come from the flip transient before and after B falls.
    * - ss, 1.60 V, 100 C
      - 0.122
      - 0.309
-     - 2.59
+     - 3.34
      - 1.60 and 0.00
    * - fs, 1.80 V, 25 C
      - 0.188
@@ -103,9 +112,10 @@ tree. The x levels come from the flip transient before and after B falls.
      - 1.80 and 0.00
 
 In every case the path through MPASS and the INV_1 driver is the worse one.
-``ptnand2_no_restorer`` in ``tests/faults/`` deletes MREST from the
-generator and the schematic, and sign-off's ``faults`` check catches it
-through the static-current row, with a ratio of 305,000 at fs.
+The worst static-current state is A high and B low at tt and fs, and A low
+and B high at ss. ``ptnand2_no_restorer`` in ``tests/faults/`` deletes MREST
+from the generator and the schematic, and sign-off's ``faults`` check catches
+it through the static-current row, with a ratio of 305,163 at fs.
 
 Studies
 -------
@@ -155,15 +165,20 @@ fs, the tightest corner.
 Restorer by hand
 ~~~~~~~~~~~~~~~~
 
-``python3 studies/restorer.py hand`` fits k' and Vt of the square law in the
-linear region to a DC sweep of the gate from 0.7 VDD to VDD at VDS = VDD/2,
-for a 0.54 um nfet_01v8 and a 0.42 um pfet_01v8_hvt. With MLOW alone against
-MREST, both in the linear region at x = VDD/2, the widest restorer is::
+``python3 studies/restorer.py hand`` fits k' and Vt of the square law to a
+DC sweep of the gate from 0.7 VDD to VDD at VDS = VDD/2, for a 0.54 um
+nfet_01v8 and a 0.42 um pfet_01v8_hvt. Only points in the linear region, with
+an overdrive Vgs - Vt of at least VDS, are fitted. The first fit takes every
+point, and each later fit drops the points that the previous fit's Vt puts in
+saturation, until every point left is linear. A fit with fewer than two
+linear points is refused. With MLOW alone against MREST, both in the linear
+region at x = VDD/2, the widest restorer is::
 
     W_rest = W_low k'n ((VDD - Vtn) VDD/2 - VDD^2/8) / (k'p ((VDD - |Vtp|) VDD/2 - VDD^2/8))
 
 The simulated limit is the width, found by bisection, at which the same
-single-nfet case puts x at VDD/2.
+single-nfet case puts x at VDD/2. The table below is the output of
+``python3 studies/restorer.py hand`` on the build of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -177,26 +192,26 @@ single-nfet case puts x at VDD/2.
      - Simulated limit (um)
      - Hand over simulated
    * - tt
-     - 71.8
-     - 0.446
-     - 24.8
-     - 0.611
-     - 1.91
+     - 72.1
+     - 0.449
+     - 25.6
+     - 0.629
      - 1.90
-     - 1.01
+     - 1.90
+     - 1.00
    * - ss
-     - 58.9
-     - 0.485
-     - 19.3
-     - 0.611
-     - 2.00
+     - 60.7
+     - 0.503
+     - 22.0
+     - 0.674
+     - 1.97
      - 1.66
-     - 1.21
+     - 1.19
    * - fs
-     - 68.9
-     - 0.531
-     - 28.5
-     - 0.521
+     - 70.1
+     - 0.543
+     - 29.0
+     - 0.533
      - 1.29
      - 1.40
      - 0.92
@@ -207,10 +222,12 @@ of 1.4 of the simulated one.
 Static current with and without the restorer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python3 studies/restorer.py static`` runs the static-current circuit on
-the netlist as extracted and on a copy without MREST. Currents are the worst
-state's, the ratio is over INV_1's mean leakage in the same deck, and x is
-the level with A and B high at the end of the run.
+``python3 studies/restorer.py static`` runs the static-current bench on the
+netlist as extracted and on a copy without MREST, and reads the figures that
+the bench prints. Currents are the worst state's, INV_1's is the mean of its
+two states, and x is the level with A and B high at the end of the run. The
+table below is the output of that command on the build of this tree. Its
+ratio with MREST is the bench's ``ratio`` in the Benches table.
 
 .. list-table::
    :header-rows: 1
@@ -219,31 +236,28 @@ the level with A and B high at the end of the run.
      - With MREST (pA)
      - Without (pA)
      - INV_1 (pA)
-     - Ratio with
      - Ratio without
      - x with and without (V)
    * - tt
      - 4.58
-     - 8,149
+     - 8,252
      - 0.767
-     - 5.97
-     - 10,626
+     - 10,760
      - 1.800 and 1.298
    * - ss
-     - 6.21
-     - 11,946
+     - 8.00
+     - 12,075
      - 2.394
-     - 2.59
-     - 4,989
+     - 5,043
      - 1.600 and 1.155
    * - fs
      - 5.27
-     - 261,479
+     - 261,594
      - 0.851
-     - 6.19
-     - 307,401
+     - 307,533
      - 1.800 and 1.215
 
-The restored state's transient current agrees with an operating point of
-the same state within a factor of 2, which
-``tests/test_restorer_study.py`` checks at tt.
+The restored state's transient current, ``state11_pa``, agrees with
+``restored_op_pa`` within a factor of 2, which ``tests/test_restorer_study.py``
+checks at tt on the figures that the bench prints. The same file checks at ss
+that the state with A low and B high counts more than its supply's current.
