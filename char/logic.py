@@ -138,6 +138,15 @@ def when(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
+def levels(state):
+    """A state as `A=0 B=1`, for text that ngspice echoes.
+
+    ngspice's input line reads `!A` as a history event and drops the line, and
+    splits `&` into a word of its own, so a `when` string cannot be echoed.
+    """
+    return " ".join(f"{pin}={level}" for pin, level in state.items())
+
+
 class Arc:
     """Input `pin` moves `output` with `sense` from each of `states`.
 
@@ -156,7 +165,8 @@ class Arc:
         return flip(state, (self.pin,) + self.partners)
 
     def name(self):
-        return f"{self.pin}>{self.output}:{self.sense}"
+        """`A_to_Y_negative_unate`: ngspice's echo would read `>` as a redirection into a file."""
+        return f"{self.pin}_to_{self.output}_{self.sense}"
 
 
 class Logic:

@@ -13,7 +13,7 @@ import time
 
 from . import config
 from .cells import read_netlist
-from .logic import flip, when
+from .logic import flip, levels, when
 from .ngspice import SimulationError
 from .tables import Table, TableError, check_load, geometric, reversals, worst
 
@@ -230,6 +230,11 @@ def time_steps(slew, settle):
     return slew / 10, max(slew / 10, settle / 100)
 
 
+def arc_point(cell, arc, state, slew, load):
+    """The text that names one grid point of an arc, in messages and in the session's echo."""
+    return f"{cell.name} {arc.name()} from {levels(state)} slew {slew:g} ns load {load:g} pF"
+
+
 def first_guess(slew, load):
     """A wait long enough for most edges before any point of a table is known, ns."""
     return 0.2 + 2 * slew + 40 * load
@@ -341,8 +346,7 @@ class Characteriser:
                 for i, slew in enumerate(self.slews):
                     settle = None
                     for j, load in enumerate(self.loads):
-                        where = (f"{bench.cell.name} {arc.name()} from {when(state)}"
-                                 f" slew {slew:g} ns load {load:g} pF")
+                        where = arc_point(bench.cell, arc, state, slew, load)
                         if settle is not None:
                             wait = settle * load / self.loads[j - 1]
                         else:

@@ -103,6 +103,12 @@ hvt pull-up switches below VDD/2, and is printed as a note. A missing netlist,
 a netlist whose ports differ from the table, an ngspice error, a failed
 measure, a value line that does not read as a number or a value that never
 came stops the characteriser with the cell, arc and grid point named.
+Messages and the session log name an arc by its input, output and sense, as
+in ``A_to_Y_negative_unate``, and an arc's grid point gives its side state as
+``A=0 B=1``. Each grid point is echoed into the session log, and ngspice's
+input line reads ``>`` as a redirection into a file, ``!A`` as a history
+event that drops the line and ``&`` as a word of its own, so these names
+carry none of them.
 
 The print step of each transient is a tenth of the input ramp, and its
 largest step is a tenth of the ramp or a hundredth of the wait, whichever is

@@ -27,7 +27,7 @@ sys.path.insert(0, ROOT)
 
 from char import cells as cell_table  # noqa: E402
 from char import config  # noqa: E402
-from char.logic import flip, when  # noqa: E402
+from char.logic import flip, levels  # noqa: E402
 from char.ngspice import Session, SimulationError  # noqa: E402
 
 NETLISTS = os.path.join(ROOT, "build", "extracted")
@@ -67,7 +67,7 @@ class Path:
         return f"{self.cell.name}_{self.pin}_{self.kind}{self.index}"
 
     def describe(self):
-        return f"{self.cell.name} {self.kind} path from {self.pin} to {self.output} with {when(self.state)}"
+        return f"{self.cell.name} {self.kind} path from {self.pin} to {self.output} with {levels(self.state)}"
 
 
 def paths(table):

@@ -1,10 +1,11 @@
 """Tests of the ngspice session, its output parser and the netlist checks."""
 
 import os
+import re
 import tempfile
 import unittest
 
-from char import config
+from char import config, measure
 from char.cells import CellError, load_table, read_netlist
 from char.ngspice import Session, SimulationError, parse
 
@@ -21,12 +22,15 @@ class ParseTest(unittest.TestCase):
         self.assertEqual(values, {"d_up": 3.16988e-11, "e_up": -7.98003e-16})
 
     def test_garbled_value_names_the_point(self):
-        with self.assertRaisesRegex(SimulationError, r"INV_1 A>Y:negative_unate from !A slew 0.06 ns load 0.004 pF:"
-                                                     r" cannot read the value line 'value d_up = 3.16988E-1l'"):
+        with self.assertRaisesRegex(SimulationError, r"^tt INV_1 A_to_Y_negative_unate from A=0"
+                                                     r" slew 0.06 ns load 0.004 pF:"
+                                                     r" cannot read the value line 'value d_up = 3.8336E-1l'$"):
             parse(lines("tests/cases/ngspice_garbled_value.txt"), ["d_up"], "tt")
 
     def test_failed_measure_names_the_point(self):
-        with self.assertRaisesRegex(SimulationError, r"slew 1.5 ns load 0.064 pF: ngspice says 'Error: measure"):
+        with self.assertRaisesRegex(SimulationError, r"^tt INV_1 A_to_Y_negative_unate from A=0"
+                                                     r" slew 1.5 ns load 0.064 pF:"
+                                                     r" ngspice says 'Error: measure"):
             parse(lines("tests/cases/ngspice_failed_measure.txt"), ["d_up"], "tt")
 
     def test_missing_value(self):
@@ -50,6 +54,21 @@ class SessionTest(unittest.TestCase):
                                   ["late"], "divider late")
             finally:
                 session.close()
+
+    def test_arc_points_reach_the_parser(self):
+        table = load_table("cells/cells.tcl")
+        with tempfile.TemporaryDirectory() as folder:
+            session = Session(folder, os.path.join(folder, "ngspice.log"))
+            try:
+                for cell in table.values():
+                    for arc in cell.logic().arcs():
+                        point = measure.arc_point(cell, arc, arc.states[0], 0.06, 0.004)
+                        with self.assertRaisesRegex(SimulationError, f"^tt {re.escape(point)}: cannot read the value"
+                                                                     f" line 'value d_up = 3.16988E-1l'$"):
+                            session.batch([f"echo point {point}", "echo value d_up = 3.16988E-1l"], ["d_up"], "tt")
+            finally:
+                session.close()
+            self.assertEqual(os.listdir(folder), ["ngspice.log"])
 
 
 class NetlistTest(unittest.TestCase):

@@ -76,7 +76,7 @@ class FakeArc:
         self.states = states
 
     def name(self):
-        return "A>Y:negative_unate"
+        return "A_to_Y_negative_unate"
 
 
 class FakeBench:
