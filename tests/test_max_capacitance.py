@@ -1,11 +1,38 @@
-"""A second simulation of a Liberty largest load: PTNAND2_1's Y at tt."""
+"""Largest loads: tables that meet the limit at a grid load, and PTNAND2_1's Y at tt simulated again."""
 
 import os
 import tempfile
 import unittest
 
 from char import cells, config, liberty, measure
+from char.measure import Characteriser
 from char.ngspice import Session
+from char.tables import Table
+
+
+class GridLoadTest(unittest.TestCase):
+    slews = [0.01, config.MAX_TRANSITION]
+    loads = [0.01, 0.02, 0.04]
+
+    def limit(self, slowest_row):
+        characteriser = Characteriser(None, None, "", None, None)
+        characteriser.slews, characteriser.loads = self.slews, self.loads
+        table = Table(self.slews, self.loads, [[0.1, 0.2, 0.4], slowest_row])
+        return characteriser.max_capacitance(table, table)
+
+    def test_limit_reached_at_the_smallest_load(self):
+        top = config.MAX_TRANSITION
+        self.assertEqual(self.limit([top, top + 0.5, top + 1.0]), 0.01)
+
+    def test_limit_reached_at_a_middle_load(self):
+        top = config.MAX_TRANSITION
+        self.assertEqual(self.limit([top - 0.5, top, top + 0.5]), 0.02)
+
+    def test_just_past_the_limit_at_a_middle_load(self):
+        top = config.MAX_TRANSITION
+        limit = self.limit([top - 0.5, top + 0.001, top + 0.5])
+        self.assertLess(limit, 0.02)
+        self.assertAlmostEqual(limit, 0.01 + 0.01 * 0.5 / 0.501, places=12)
 
 
 class MaxCapacitanceTest(unittest.TestCase):
