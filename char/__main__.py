@@ -1,6 +1,6 @@
 """Command line: characterise a corner, write its Liberty, write the Verilog.
 
-    python3 -m char characterise CORNER   build/char/CORNER/results.json
+    python3 -m char characterise CORNER   build/char/CORNER/results.json and reversals.txt
     python3 -m char liberty CORNER        build/lib/<the corner's Liberty name>
     python3 -m char verilog CORNER        build/verilog/CELL.v from that corner's Liberty
 """

@@ -370,8 +370,9 @@ class Characteriser:
                 table = worst(side_tables)
                 what = f"{bench.cell.name} {arc.name()} {key}"
                 check_load(table, what)
-                for low, high, load in reversals(table):
-                    result["reversals"].append(f"{what} falls from slew {low:g} to {high:g} ns at load {load:g} pF")
+                for low, high, load, before, after in reversals(table):
+                    result["reversals"].append({"arc": arc.name(), "table": key, "slews": [low, high],
+                                                "load": load, "values": [before, after]})
                 entry[key] = table.values.tolist()
             result["arcs"].append(entry)
             output_rise = Table(self.slews, self.loads, entry["rise_transition"])
@@ -402,16 +403,57 @@ class Characteriser:
         return self.loads[-1]
 
 
+def reversal(cell, record):
+    """A reversal record as text, and its fall in percent of the value at the faster slew."""
+    try:
+        arc, key, load = record["arc"], record["table"], float(record["load"])
+        low, high = (float(value) for value in record["slews"])
+        before, after = (float(value) for value in record["values"])
+    except (KeyError, TypeError, ValueError):
+        raise TableError(f"{cell}: cannot read the reversal record {record!r}") from None
+    if not 0 < after < before:
+        raise TableError(f"{cell}: the reversal record {record!r} does not fall")
+    fall = 100 * (before - after) / before
+    return (f"{arc} {key} falls {fall:.3g} % from {before:.4g} to {after:.4g} ns between slews {low:g}"
+            f" and {high:g} ns at load {load:g} pF"), fall
+
+
+def cell_reversals(cell, figures):
+    """A cell's reversals as (text, fall in percent); missing or garbled records stop us."""
+    if "reversals" not in figures:
+        raise TableError(f"{cell}: the results hold no reversal records")
+    return [reversal(cell, record) for record in figures["reversals"]]
+
+
+def reversal_summary(cell, found):
+    """One line giving the count of a cell's reversals and the largest of them."""
+    text, _ = max(found, key=lambda item: (item[1], item[0]))
+    count = len(found)
+    return f"{cell} has {count} slew reversal{'s' if count > 1 else ''}, the largest where {text}"
+
+
 def run(session, cells, corner, options, folder, netlists, report=print):
-    """Characterise `cells` in order; give the corner's results."""
+    """Characterise `cells` in order; give the corner's results.
+
+    The log takes one note for each cell with reversals, and reversals.txt in
+    `folder` lists them all.
+    """
     characteriser = Characteriser(session, corner, options, folder, netlists)
     results = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                "cells": {}}
+    listed = []
     for cell in cells.values():
         results["cells"][cell.name] = characteriser.cell(cell)
         figures = results["cells"][cell.name]
         report(f"time: characterise {corner.name} {cell.name} {figures['seconds']:.1f} s")
-        for line in figures["reversals"]:
-            report(f"note: {corner.name} {line}")
+        found = cell_reversals(cell.name, figures)
+        if found:
+            report(f"note: {corner.name} {reversal_summary(cell.name, found)}")
+        listed += [f"{corner.name} {cell.name} {text}" for text, _ in found]
+
     results["grid"] = {"slews": characteriser.slews, "loads": characteriser.loads}
+
+    # The full list, beside results.json
+    with open(os.path.join(folder, "reversals.txt"), "w") as handle:
+        handle.write("".join(f"{line}\n" for line in listed))
     return results

@@ -45,12 +45,13 @@ def check_load(table, what):
 
 
 def reversals(table):
-    """Places where a value falls as input slew grows: (slew, next slew, load)."""
+    """Places where a value falls as input slew grows: (slew, next slew, load, value, next value)."""
     found = []
     for i in range(len(table.slews) - 1):
         for j, load in enumerate(table.loads):
             if table.values[i + 1, j] < table.values[i, j]:
-                found.append((float(table.slews[i]), float(table.slews[i + 1]), float(load)))
+                found.append((float(table.slews[i]), float(table.slews[i + 1]), float(load),
+                              float(table.values[i, j]), float(table.values[i + 1, j])))
     return found
 
 

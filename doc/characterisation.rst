@@ -35,7 +35,8 @@ the limits file it includes.
    * - Command
      - Output
    * - ``python3 -m char characterise CORNER``
-     - ``build/char/CORNER/results.json`` and the session log beside it
+     - ``build/char/CORNER/results.json``, with the session log and the list of
+       slew reversals ``reversals.txt`` beside it
    * - ``python3 -m char liberty CORNER``
      - ``build/lib/atpex7t__CORNER_....lib``
    * - ``python3 -m char verilog tt``
@@ -99,16 +100,26 @@ at that load. Seven points lie evenly on a log scale along each axis.
 
 Delay and transition tables must grow with load, and the characteriser stops
 on the first fall. A fall along input slew is normal at light load, where an
-hvt pull-up switches below VDD/2, and is printed as a note. A missing netlist,
-a netlist whose ports differ from the table, an ngspice error, a failed
-measure, a value line that does not read as a number or a value that never
-came stops the characteriser with the cell, arc and grid point named.
-Messages and the session log name an arc by its input, output and sense, as
-in ``A_to_Y_negative_unate``, and an arc's grid point gives its side state as
-``A=0 B=1``. Each grid point is echoed into the session log, and ngspice's
-input line reads ``>`` as a redirection into a file, ``!A`` as a history
-event that drops the line and ``&`` as a word of its own, so these names
-carry none of them.
+hvt pull-up switches below VDD/2, and does not stop it. The CI log prints one
+note for each cell and corner with such falls, which gives their count and
+the largest fall in percent with its arc, table, slews and load.
+``reversals.txt`` lists every fall, and a reversal record that cannot be read
+stops the characteriser. In ``make -j4`` of this tree the note for INV_1 at
+tt read as follows.
+
+.. code-block:: text
+
+   note: tt INV_1 has 18 slew reversals, the largest where A_to_Y_negative_unate cell_fall falls 60.9 % from 0.03296 to 0.0129 ns between slews 0.6708 and 1.5 ns at load 0.00025 pF
+
+A missing netlist, a netlist whose ports differ from the table, an ngspice
+error, a failed measure, a value line that does not read as a number or a
+value that never came stops the characteriser with the cell, arc and grid
+point named. Messages and the session log name an arc by its input, output
+and sense, as in ``A_to_Y_negative_unate``, and an arc's grid point gives
+its side state as ``A=0 B=1``. Each grid point is echoed into the session
+log, and ngspice's input line reads ``>`` as a redirection into a file,
+``!A`` as a history event that drops the line and ``&`` as a word of its
+own, so these names carry none of them.
 
 The print step of each transient is a tenth of the input ramp, and its
 largest step is a tenth of the ramp or a hundredth of the wait, whichever is

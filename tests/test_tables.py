@@ -18,7 +18,7 @@ class KitTableTest(unittest.TestCase):
         table = read_table("tests/fixtures/sky130_fd_sc_hd__inv_1_tt_cell_fall.lib")
         check_load(table, "sky130_fd_sc_hd__inv_1 cell_fall")
         found = reversals(table)
-        self.assertIn((0.650743, 1.5, 0.0005), found)
+        self.assertIn((0.650743, 1.5, 0.0005, 0.0467306, 0.0317479), found)
         self.assertEqual(len(found), 2)
 
     def test_table_that_shrinks_with_load_rejected(self):
