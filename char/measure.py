@@ -235,6 +235,16 @@ def arc_point(cell, arc, state, slew, load):
     return f"{cell.name} {arc.name()} from {levels(state)} slew {slew:g} ns load {load:g} pF"
 
 
+def capacitance_point(cell, pin, state):
+    """The text that names one capacitance point of an input."""
+    return f"{cell.name} capacitance {pin} from {levels(state)}"
+
+
+def input_power_point(cell, pin, state, slew):
+    """The text that names one input power point."""
+    return f"{cell.name} input power {pin} from {levels(state)} slew {slew:g} ns"
+
+
 def first_guess(slew, load):
     """A wait long enough for most edges before any point of a table is known, ns."""
     return 0.2 + 2 * slew + 40 * load
@@ -302,7 +312,7 @@ class Characteriser:
                 if state[pin] != 0:
                     continue
                 partners = bench.logic.partners(pin, state)
-                where = f"{bench.cell.name} capacitance {pin} from {when(state)}"
+                where = capacitance_point(bench.cell, pin, state)
                 outputs = {name: load for name in bench.cell.outputs()}
                 figures = bench.edges(self.session, pin, partners, state, slew, outputs,
                                       first_guess(slew, load), where)
@@ -328,7 +338,7 @@ class Characteriser:
                 side = {other: level for other, level in state.items() if other != pin and other not in partners}
                 entry = {"pin": pin, "when": when(side), "rise_power": [], "fall_power": []}
                 for slew in self.slews:
-                    where = f"{bench.cell.name} input power {pin} from {when(state)} slew {slew:g} ns"
+                    where = input_power_point(bench.cell, pin, state, slew)
                     edges = bench.edges(self.session, pin, partners, state, slew, loads,
                                         first_guess(slew, self.loads[0]), where)
                     entry["rise_power"].append(edges["up"]["energy"])

@@ -18,7 +18,8 @@ class SimulationError(Exception):
 
 VALUE = re.compile(r"^value (\S+) = (.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-PROBLEM = re.compile(r"error|failed|too small|singular|aborted|cannot|no such", re.IGNORECASE)
+# "event not found" is a line that ngspice dropped, because it read a `!` as a history event.
+PROBLEM = re.compile(r"error|failed|too small|singular|aborted|cannot|no such|event not found", re.IGNORECASE)
 POINT = re.compile(r"^point (.*)$")
 
 

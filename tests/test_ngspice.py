@@ -33,6 +33,10 @@ class ParseTest(unittest.TestCase):
                                                      r" ngspice says 'Error: measure"):
             parse(lines("tests/cases/ngspice_failed_measure.txt"), ["d_up"], "tt")
 
+    def test_dropped_line_stops_the_batch(self):
+        with self.assertRaisesRegex(SimulationError, r"^point: ngspice says 'readline: !A: event not found'$"):
+            parse(["readline: !A: event not found", "value d_up = 1e-11"], ["d_up"], "point")
+
     def test_missing_value(self):
         with self.assertRaisesRegex(SimulationError, "no value for s_up"):
             parse(["value d_up = 1e-11"], ["d_up", "s_up"], "point")
@@ -69,6 +73,20 @@ class SessionTest(unittest.TestCase):
             finally:
                 session.close()
             self.assertEqual(os.listdir(folder), ["ngspice.log"])
+
+    def test_every_echoed_point_reaches_the_session(self):
+        # Each kind of point the characteriser echoes, with a state that has a low input.
+        cell = load_table("cells/cells.tcl")["PTNAND2_1"]
+        state = {"A": 0, "B": 0}
+        points = [measure.arc_point(cell, cell.logic().arcs()[0], state, 0.06, 0.004),
+                  measure.capacitance_point(cell, "A", state), measure.input_power_point(cell, "A", state, 0.06)]
+        with tempfile.TemporaryDirectory() as folder:
+            session = Session(folder, os.path.join(folder, "ngspice.log"))
+            try:
+                for point in points:
+                    session.batch([f"echo point {point}"], [], "tt")
+            finally:
+                session.close()
 
 
 class NetlistTest(unittest.TestCase):
