@@ -271,10 +271,12 @@ has fallen far enough to turn the restorer on. At ss its fall delay is 15
 times INV_1's and its largest load 6.5 fF. B's capacitance is that of its
 worst state, with MPASS conducting and x behind it.
 
-Each corner took 53 to 54 s of wall time and as much CPU time in ``make
+Each corner took 81 to 85 s of wall time and as much CPU time in ``make
 -j8`` of this tree on an 8-core machine, with the three corners side by side.
-INV_1 took 2 s of it, PTNAND2_1 7 to 8 s and TGMUX2_1 44 s, whose data inputs
-each have two side states and whose select has an arc of each sense. The CI log prints
+INV_1 took 2 s of it, PTNAND2_1 9 to 11 s and TGMUX2_1 70 to 72 s. TGMUX2_1's
+data inputs each have two side states, its select has an arc of each sense,
+and its inputs have six states in which no output moves, each measured at
+every grid slew. The CI log prints
 each cell's time and each corner's wall and CPU time.
 
 Pass-input capacitance

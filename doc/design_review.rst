@@ -218,8 +218,10 @@ Third review
 ------------
 
 A third reading measured the built cells in held-out runs, which are not in
-the project. The rows below are the findings that the TGMUX2_1 redraw
-covers. The others are recorded here as their parts are built or repaired.
+the project, and read the characteriser, the studies and the benches. The
+rows below are the findings that the TGMUX2_1 redraw and the characterisation
+repairs cover. C4 and C5 came from the same reading of the code. The others
+are recorded here as their parts are built.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +251,88 @@ covers. The others are recorded here as their parts are built or repaired.
        fs.
      - The one-off run above, and ``tests/test_pass_driver.py``
        (``HoldTest``).
+   * - C1
+     - high
+     - An input that toggles without moving an output had no power figure.
+       PTNAND2_1's A with B low costs about 6.8 fJ a cycle at tt.
+     - Each input pin carries one ``internal_power`` group for each state in
+       which it moves no output, with that state as its ``when``. The
+       Liberty writer refuses a missing group and a group whose ``when``
+       holds where the input moves an output.
+     - ``tests/test_views.py`` (the input-power cases of ``LibertyTest``, and
+       ``test_input_power_applies_only_where_no_output_moves`` on the
+       committed Liberty), ``tests/test_input_power.py`` (a second
+       simulation), and sign-off ``arcs``, which simulates each group again.
+   * - T2
+     - medium
+     - One mean over all of an input's states (about 16.9 fJ for PTNAND2_1's
+       A, against 6.8 fJ quiet) counts toggles that the output's groups
+       already hold, and OpenSTA applies a group without ``when`` on every
+       toggle.
+     - The rule of C1: one group for each quiet state, each with its
+       ``when`` (``doc/characterisation.rst``, Results).
+     - ``LibertyTest.test_input_power_where_the_input_moves_an_output_fails``
+       with a ``when`` that holds in a moving state and with no ``when``.
+   * - C2
+     - low
+     - Arc names held ``>``, so ngspice's echo wrote a stray file and the
+       point markers never reached the parser. The repair found that a
+       ``when`` state such as ``!A&B`` made ngspice drop the whole echo
+       line as a history event.
+     - Arc names hold letters, digits and underscores, echoed states read
+       ``A=0 B=1``, and a line that ngspice drops as a history event stops
+       the batch.
+     - ``tests/test_ngspice.py`` (``test_arc_points_reach_the_parser``,
+       ``test_every_echoed_point_reaches_the_session``,
+       ``test_dropped_line_stops_the_batch``), with session cases copied
+       from a real log.
+   * - C3
+     - low
+     - The restorer hand fit called itself linear but used saturated points
+       (one nfet and three pfet points at tt).
+     - The fit keeps only points whose overdrive is at least VDS, refits
+       until none is saturated and refuses fewer than two.
+     - ``tests/test_restorer_study.py`` (``test_saturated_point_dropped``,
+       ``test_too_few_linear_points``), and the hand table in
+       ``doc/studies/restorer.rst``.
+   * - M1
+     - medium
+     - A random fault draw left three survivors: k'p printed 1e12 times too
+       small, a bench figure (``restored_op_pa``) that nothing read, and
+       ``>=`` for ``>`` at ``max_capacitance``'s limit.
+     - Tests of the printed k' against the document, of the bench's own
+       printed figures, and of a table at exactly MAX_TRANSITION at a grid
+       load and just past it.
+     - ``tests/test_restorer_study.py``
+       (``test_printed_k_against_the_document``,
+       ``test_restored_state_agrees_with_an_operating_point``, which reads
+       ``restored_op_pa`` and ``state11_pa``), and
+       ``tests/test_max_capacitance.py`` (``GridLoadTest``).
+   * - C4
+     - medium
+     - The static-current figure counted the supply only. At ss with A = 0
+       and B = 1 PTNAND2_1 draws 5.45 pA from VPWR and 2.55 pA from B's
+       source, while the bench's worst was 6.21 pA (A = B = 1).
+     - Each cell in ``benches/static_current.sp`` has its own sources, and
+       each state's figure counts the supply and every input source at
+       VDD, for INV_1 alike. The row's limit is unchanged.
+     - ``test_state_01_counts_the_b_source``, the row ``static_current``
+       (worst 8.00 pA at ss, A = 0 and B = 1, a ratio of 3.34), and the
+       ``ptnand2_no_restorer`` fault, still caught.
+   * - H2
+     - medium
+     - INV_1 pulling PTNAND2_1's B low behaves like a small load, but the
+       Liberty carries 6.8 fF (charge over swing with the restorer fight),
+       so OpenSTA puts the driver slow and the B arc fast.
+     - ``studies/effective_capacitance.py`` measures B's effective
+       capacitance by matching INV_1's delay and prints it beside the
+       Liberty figure. The Liberty is unchanged.
+     - ``tests/test_effective_capacitance.py``. The fall figure is 11.0
+       times the effective one at tt and 9.9 times at ss, past 1.35, and
+       ``test_liberty_fall_within_ratio`` lists it as a miss.
+   * - C5
+     - low
+     - Each CI run printed about 600 notes of slew reversals.
+     - One note for each cell and corner names the count and the largest
+       fall, and the full list goes to ``build/char/CORNER/reversals.txt``.
+     - ``tests/test_reversals.py``.
