@@ -34,6 +34,10 @@ LVS on its GDS.
 | TAP | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 |
 | FILL_1 | rails, wells and implants | 1 | 1.0948 |
 
+The swing study (`doc/studies/swing.rst`) gives the highest low and lowest
+high level of every labelled internal node and output of these cells at tt,
+ss and fs.
+
 Areas are the figures `CELL.area_um2` of `signoff run signoff/atpex7t.toml`
 on the build of this tree. Cells still to be drawn, and every other open
 item, are listed in `signoff/pending`.
