@@ -103,7 +103,8 @@ Column types
 A column is one gate with its n and p fingers. Where both fingers take one
 signal, its contact sits in the channel. A transmission gate needs fingers
 that take different signals, and two idioms serve them. INV_1 and PTNAND2_1
-draw the shared column and TGMUX2_1 draws the crossed pair. The split column
+draw the shared column, and the multiplexer part ``layout/tgmux.tcl``, which
+TGMUX2_1 and TGSUM3_1 place, draws the crossed pair. The split column
 is still the estimate made before any cell drew it. Columns sit at the
 contacted gate pitch of Magic's device generator, one gate and one shared
 diffusion contact, 0.15 + 2 x 0.145 = 0.44 um. The generator keeps its
@@ -128,9 +129,9 @@ to the middle one::
 
 Its limits keep a 0.42 um nfet and give the rest to the pfet. The li1 wires
 of the pair's diffusion contacts wall in the channel, so the two contacts at
-the ends are joined on a met1 jumper. TGMUX2_1 draws the pair with 0.42 um
-devices and a channel of 1.07 um. Each of its two contacts fits the usual
-gap between diffusion strips. The near one shares its gap with the wire of
+the ends are joined on a met1 jumper. The multiplexer part draws the pair
+with 0.42 um devices and a channel of 1.07 um. Each of its two contacts fits
+the usual gap between diffusion strips. The near one shares its gap with the wire of
 its own net. Beside the far one the pair's last diffusion contacts have no
 wire in the channel, because they join the next strip along the rails.
 

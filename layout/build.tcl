@@ -13,6 +13,7 @@ if {[catch {
     source $root/tech/template.tcl
     source $root/cells/cells.tcl
     source $root/layout/draw.tcl
+    source $root/layout/tgmux.tcl
     set draw::T [template::table]
     set T $draw::T
     if {![dict exists $cells $cell]} {

@@ -13,6 +13,7 @@ namespace eval draw {
     variable kind
     variable serial 0
     variable lambda 1.0
+    variable origin 0.0
 }
 
 # Magic's internal units per um, read back from the box, because Magic
@@ -23,7 +24,23 @@ proc draw::scale {} {
 }
 
 proc draw::box_um {x1 y1 x2 y2} {
+    variable origin
+    set x1 [expr {$x1 + $origin}]
+    set x2 [expr {$x2 + $origin}]
     box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format "%.4fum" $v}]
+}
+
+# Run a script in the caller with every x shifted by `x`, so that a part
+# drawn in its own coordinates can stand anywhere in the cell.
+proc draw::at {x script} {
+    variable origin
+    set saved $origin
+    set origin [expr {$saved + $x}]
+    try {
+        uplevel 1 $script
+    } finally {
+        set origin $saved
+    }
 }
 
 proc draw::rect {layer x1 y1 x2 y2} {
@@ -112,6 +129,8 @@ proc draw::markers {} {
 proc draw::fet {device w x y contact_height} {
     variable T
     variable serial
+    variable origin
+    set x [expr {$x + $origin}]
     set rules $template::rules
     set full [expr {$w - 2.0 * [template::value $rules licon_diff_end]}]
     set cover [expr {min(100.0, 100.0 * $contact_height / $full)}]

@@ -204,7 +204,7 @@ proc template::implants {rules vertical height} {
 
 # Column types: the mid-row channel that each gate idiom needs, the device
 # limits that follow and the width of one column in sites.  Shared columns
-# are drawn in INV_1 and PTNAND2_1 and the crossed pair in TGMUX2_1.  The
+# are drawn in INV_1 and PTNAND2_1 and the crossed pair in layout/tgmux.tcl.  The
 # split column is still an estimate.
 proc template::column_types {rules choices vertical} {
     set site [value $rules li1_pitch]
