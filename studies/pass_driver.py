@@ -11,13 +11,16 @@ named, because such an input needs a buffer.
 Sign-off runs this as the bench pass_driver, at each corner in SIGNOFF_CORNER
 with its models in SIGNOFF_HEADER; `--corner NAME` runs it by hand.
 `--hold CELL=PIN,PIN` times that cell alone, with INV_1 driving the named
-inputs as if they were its pass inputs.
+inputs as if they were its pass inputs.  With `--schematic CDL` the held cell
+is that schematic, characterised at the corner first, so that a cell can be
+judged before it is drawn.
 """
 
 import argparse
 import copy
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -26,7 +29,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from char import cells as cell_table  # noqa: E402
-from char import config  # noqa: E402
+from char import config, liberty, measure  # noqa: E402
 from char.logic import flip, levels  # noqa: E402
 from char.ngspice import Session, SimulationError  # noqa: E402
 
@@ -45,6 +48,10 @@ MAX_STEP = WINDOW / 200
 
 # Spec row of the locked limits file that bounds the figure.
 ROW = "pass_driver"
+
+# Length of a diffusion with one contact, um, as Magic extracts it: a
+# schematic device gets this much area and perimeter on each side.
+DIFFUSION = 0.29
 
 
 class StudyError(Exception):
@@ -241,7 +248,7 @@ def parse_sta(text, all_paths):
     return arrivals
 
 
-def spice(all_paths, corner, header, options, folder):
+def spice(all_paths, corner, header, options, folder, netlists=NETLISTS):
     """ngspice's delay of each path and edge of its input ramp, ns."""
     vdd = corner.vdd
     start, second = 0.5, 0.5 + SLEW + WINDOW
@@ -249,7 +256,7 @@ def spice(all_paths, corner, header, options, folder):
     lines = [f"* pass-input driver paths at {corner.name}"] + header
     given = netlists_given()
     for name in sorted({"INV_1"} | {path.cell.name for path in all_paths}):
-        netlist = given.get(name, os.path.join(NETLISTS, f"{name}.spice"))
+        netlist = given.get(name, os.path.join(netlists, f"{name}.spice"))
         if not os.path.isfile(netlist):
             raise StudyError(f"no extracted netlist {netlist} (run make)")
         lines.append(f'.include "{netlist}"')
@@ -342,10 +349,73 @@ def errors(sta, simulated):
     return found
 
 
+DEVICE = re.compile(r"^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+W=(\S+)\s+L=(\S+)\s*$",
+                    re.IGNORECASE)
+
+
+def schematic_netlist(path, name):
+    """The subcircuit `name` of a CDL schematic as an ngspice netlist, with diffusion area and perimeter."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise StudyError(f"no schematic {path}") from None
+    lines, inside, devices = [f"* {name}, from the schematic {os.path.basename(path)}"], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1:2] == [name]
+            if inside:
+                lines.append(".subckt " + " ".join(words[1:]))
+        elif words[0].lower() == ".ends":
+            if inside:
+                lines.append(f".ends {name}")
+                if not devices:
+                    raise StudyError(f"{path}: {name} holds no device")
+                return "\n".join(lines) + "\n"
+        elif inside:
+            device = DEVICE.match(line.strip())
+            if not device:
+                raise StudyError(f"{path}: cannot read the line '{line.strip()}'")
+            label, drain, gate, source, body, model, width, length = device.groups()
+            width = float(width)
+            area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
+            lines.append(f"XM{label} {drain} {gate} {source} {body} {model} ad={area:.6g} pd={perimeter:.6g}"
+                         f" as={area:.6g} ps={perimeter:.6g} w={width:g} l={float(length):g}")
+            devices += 1
+    raise StudyError(f"{path} has no subcircuit {name}" if not inside else f"{path}: {name} has no .ends")
+
+
+def characterise_schematic(table, schematic, corner, options, folder):
+    """Netlists and a Liberty file for INV_1 and the held cell's schematic; give the two paths."""
+    (name,) = [cell for cell in table if cell != "INV_1"]
+    netlists = os.path.join(folder, "extracted")
+    os.makedirs(netlists, exist_ok=True)
+    with open(os.path.join(netlists, f"{name}.spice"), "w") as handle:
+        handle.write(schematic_netlist(schematic, name))
+    inverter = os.path.join(NETLISTS, "INV_1.spice")
+    if not os.path.isfile(inverter):
+        raise StudyError(f"no extracted netlist {inverter} (run make)")
+    shutil.copy(inverter, netlists)
+    session = Session(folder, os.path.join(folder, "characterise.log"))
+    try:
+        results = measure.run(session, table, corner, options, folder, netlists, report=lambda line: None)
+    finally:
+        session.close()
+    path = os.path.join(folder, "schematic.lib")
+    with open(path, "w") as handle:
+        handle.write(liberty.write(results, table, {cell: 0.0 for cell in table}, corner,
+                                   f"studies/pass_driver.py --schematic {schematic}, for this study only"))
+    return netlists, path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/pass_driver.py")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--hold", metavar="CELL=PIN,PIN", help="time CELL alone, with INV_1 driving these inputs")
+    parser.add_argument("--schematic", metavar="CDL", help="with --hold, time the held cell's schematic")
     arguments = parser.parse_args(argv)
     try:
         if not arguments.corner:
@@ -360,13 +430,20 @@ def main(argv=None):
         else:
             header = config.model_section(corner.process)
         table = cell_table.load_table(os.path.join(ROOT, "cells", "cells.tcl"))
+        full = table
         if arguments.hold is not None:
             table = held(table, arguments.hold)
         all_paths = paths(table)
         bound = limit()
         folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pass_driver_")
-        sta = opensta(all_paths, os.path.join(ROOT, corner.liberty), folder)
-        simulated = spice(all_paths, corner, header, options, folder)
+        netlists, library = NETLISTS, os.path.join(ROOT, corner.liberty)
+        if arguments.schematic is not None:
+            if arguments.hold is None:
+                raise StudyError("--schematic needs --hold, which names the cell and its held inputs")
+            probe = {"INV_1": full["INV_1"], **table}
+            netlists, library = characterise_schematic(probe, arguments.schematic, corner, options, folder)
+        sta = opensta(all_paths, library, folder)
+        simulated = spice(all_paths, corner, header, options, folder, netlists)
         found = errors(sta, simulated)
         by_name = {path.name(): path for path in all_paths}
         for path in all_paths:

@@ -166,7 +166,11 @@ its own input, and a gate path the pass inputs held while it switched.
 ``--hold CELL=PIN,PIN`` times one cell alone, with INV_1 driving the named
 inputs as if they were its pass inputs. The output then calls their paths
 pass paths. This runs the gate-path method on a cell that has no pass input
-left.
+left. With ``--schematic CDL`` as well, the held cell is that schematic,
+each device given the diffusion area and perimeter of one contacted end
+(0.29 um long, as Magic extracts it), characterised at the corner with
+INV_1 into a Liberty file of the run's own, so that a cell's inputs can be
+judged before it is drawn (``doc/studies/tgsum3.rst``).
 
 Results
 -------
@@ -227,6 +231,8 @@ PTNAND2_1's B, with the sum of the two Liberty lookups made by hand within
 0.5 %, and reruns ngspice with half the time step, requiring each delay
 within 1 % or 0.5 ps. It also holds a path that OpenSTA cannot time, a
 missing Liberty, a garbled OpenSTA line, a garbled ngspice value and a table
-with no pass input, each of which stops the study, and a ``--hold`` that
-names an unknown cell, a pin that is not an input or no pin list, each of
-which fails.
+with no pass input, each of which stops the study, a ``--hold`` that names
+an unknown cell, a pin that is not an input or no pin list, and a schematic
+that is missing, lacks the subcircuit or holds a device line it cannot read,
+each of which fails. One test checks a converted device against Magic's
+extraction of INV_1.
