@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := python3
-CELLS := INV_1 PTNAND2_1 TGMUX2_1 TAP FILL_1
+CELLS := INV_1 PTNAND2_1 TGMUX2_1 TGSUM3_1 TAP FILL_1
 BUILD := build
 
 # Liberty files, one a corner, as the locked limits name them
@@ -30,7 +30,7 @@ all: cells $(LIBERTY) $(VERILOG) block
 cells: $(GDS) $(LEF)
 
 # One Magic run a cell, each in its own work folder.
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl cells/cells.tcl tech/template.tcl layout/draw.tcl layout/build.tcl
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl cells/cells.tcl tech/template.tcl layout/draw.tcl layout/tgmux.tcl layout/build.tcl
 	@mkdir -p $(BUILD)/work/$*
 	@start=$$(date +%s.%N); \
 	cd $(BUILD)/work/$* && $(MAGIC) $(CURDIR)/layout/build.tcl $* $(CURDIR)/$(BUILD) > magic.log 2>&1 \

@@ -21,6 +21,11 @@ set cells {
         pins {A0 input A1 input S input X output}
         function {X "(A0&!S) | (A1&S)"}
     }
+    TGSUM3_1 {
+        ports {A B C VGND VNB VPB VPWR X}
+        pins {A input B input C input X output}
+        function {X "A^B^C"}
+    }
     TAP {
         ports {VGND VPWR}
         pins {}

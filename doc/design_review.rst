@@ -40,8 +40,8 @@ Plan review
      - Column-type table with channel, device limits and width in sites;
        the split column's second contact sits beside a broken diffusion.
      - ``tests/template.test`` (column-shared, column-split,
-       column-crossed, column-no-room), and sign-off ``drc`` of TGMUX2_1's
-       crossed pair. TGSUM3_1 waits for its cell (``cell:TGSUM3_1``).
+       column-crossed, column-no-room), and sign-off ``drc`` of the crossed
+       pairs of TGMUX2_1 and TGSUM3_1.
    * - DR4
      - medium
      - A 0.60 um rail blocks vias on the second track; a rail under 0.26 um
@@ -219,8 +219,8 @@ Third review
 
 A third reading measured the built cells in held-out runs, which are not in
 the project, and read the characteriser, the studies and the benches. The
-rows below are the findings that the TGMUX2_1 redraw and the characterisation
-repairs cover. C4 and C5 came from the same reading of the code. The others
+rows below are the findings that the TGMUX2_1 redraw, the characterisation
+repairs and TGSUM3_1 cover. C4 and C5 came from the same reading of the code. The others
 are recorded here as their parts are built.
 
 .. list-table::
@@ -251,6 +251,18 @@ are recorded here as their parts are built.
        fs.
      - The one-off run above, and ``tests/test_pass_driver.py``
        (``HoldTest``).
+   * - T1
+     - medium
+     - TGSUM3_1's rule for inputs on a diffusion, "within ``pass_driver`` on
+       the schematic", had no margin, because extraction added 10 to 18 % to
+       TGMUX2_1's schematic figure (11.3 / 13.8 / 11.7 % against 13.3 /
+       15.3 / 13.6 %).
+     - An input stays on a diffusion only if the driver study's schematic
+       run puts it at 8.3 % or less at every CI corner. The run put B at
+       24.8 % and C at 22.7 % at tt, so both reach gates only.
+     - ``python3 studies/pass_driver.py --hold TGSUM3_1=B,C --schematic
+       studies/probes/TGSUM3_1_pass_inputs.cdl`` at tt, ss and fs, with the
+       figures in ``doc/studies/tgsum3.rst``.
    * - C1
      - high
      - An input that toggles without moving an output had no power figure.

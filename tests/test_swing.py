@@ -36,7 +36,8 @@ class NodeFinderTest(unittest.TestCase):
 
     def test_shipped_cells(self):
         # The nodes that the generators label with draw::net_label.
-        expected = {"INV_1": [], "PTNAND2_1": ["a_n", "x"], "TGMUX2_1": ["a0_n", "a1_n", "m", "s_n"]}
+        expected = {"INV_1": [], "PTNAND2_1": ["a_n", "x"], "TGMUX2_1": ["a0_n", "a1_n", "m", "s_n"],
+                    "TGSUM3_1": ["a_n", "b_buf", "b_n", "c_buf", "c_n", "m1", "m2", "p", "p_n"]}
         table = cells.load_table("cells/cells.tcl")
         for name, nodes in expected.items():
             self.assertEqual(swing.cell_nodes(table[name])[1], nodes, name)

@@ -1,8 +1,8 @@
 // allcells: every row cell that exists, in a small block with real ports.
 // TAP and FILL_1 are placed by the flow.
-module allcells (a, b, s, w, x, y, z);
+module allcells (a, b, s, v, w, x, y, z);
     input a, b, s;
-    output w, x, y, z;
+    output v, w, x, y, z;
     wire a_n, a_p, b_n, b_p, w_n, y_n;
 
     INV_1 a_invert (.A(a), .Y(a_n));
@@ -15,4 +15,5 @@ module allcells (a, b, s, w, x, y, z);
     PTNAND2_1 w_nand (.A(a_p), .B(b_p), .Y(w_n));
     INV_1 w_out (.A(w_n), .Y(w));
     TGMUX2_1 x_mux (.A0(a_n), .A1(b_n), .S(s), .X(x));
+    TGSUM3_1 v_sum (.A(a_p), .B(b_n), .C(s), .X(v));
 endmodule

@@ -20,8 +20,9 @@ on it, as ``a_120_n34#``, and ``signoff extract`` writes such a node as
 to the port as the port's name with a trailing underscore, as FILL_1's
 ``vnb_`` and ``vpb_``, and that piece is the port's. The study leaves all
 these out. The generators label nodes with ``draw::net_label``, and the
-study finds exactly those: x and a_n in PTNAND2_1, and a0_n, a1_n, s_n and m
-in TGMUX2_1. A cell with no labelled node contributes its outputs, and TAP
+study finds exactly those: x and a_n in PTNAND2_1, a0_n, a1_n, s_n and m
+in TGMUX2_1, and a_n, b_n, b_buf, m1, p, p_n, c_n, c_buf and m2 in
+TGSUM3_1. A cell with no labelled node contributes its outputs, and TAP
 and FILL_1, which have neither, contribute no row.
 
 Each corner runs one ngspice session, with the corner's model section, its
@@ -55,42 +56,72 @@ Results
 The table is the output of ``python3 studies/swing.py`` on the build of this
 tree. Levels are in volts and shares in percent of VDD.
 
-=========  ====  ======  ======  ===========  =====  ============  ======  ====
-Cell       Node  Kind    Corner  Highest low  Share  Lowest high   Share   Mark
-=========  ====  ======  ======  ===========  =====  ============  ======  ====
-INV_1      Y     output  tt      0.0000       0.00   1.8000        100.00  full
-INV_1      Y     output  ss      0.0000       0.00   1.6000        100.00  full
-INV_1      Y     output  fs      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  a_n   inner   tt      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  a_n   inner   ss      0.0000       0.00   1.6000        100.00  full
-PTNAND2_1  a_n   inner   fs      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  x     inner   tt      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  x     inner   ss      0.0000       0.00   1.6000        100.00  full
-PTNAND2_1  x     inner   fs      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  Y     output  tt      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  Y     output  ss      0.0000       0.00   1.6000        100.00  full
-PTNAND2_1  Y     output  fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a0_n  inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a0_n  inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   a0_n  inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a1_n  inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a1_n  inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   a1_n  inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   m     inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   m     inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   m     inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   s_n   inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   s_n   inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   s_n   inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   X     output  tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   X     output  ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   X     output  fs      0.0000       0.00   1.8000        100.00  full
-=========  ====  ======  ======  ===========  =====  ============  ======  ====
+=========  =====  ======  ======  ===========  =====  ============  ======  ====
+Cell       Node   Kind    Corner  Highest low  Share  Lowest high   Share   Mark
+=========  =====  ======  ======  ===========  =====  ============  ======  ====
+INV_1      Y      output  tt      0.0000       0.00   1.8000        100.00  full
+INV_1      Y      output  ss      0.0000       0.00   1.6000        100.00  full
+INV_1      Y      output  fs      0.0000       0.00   1.8000        100.00  full
+PTNAND2_1  a_n    inner   tt      0.0000       0.00   1.8000        100.00  full
+PTNAND2_1  a_n    inner   ss      0.0000       0.00   1.6000        100.00  full
+PTNAND2_1  a_n    inner   fs      0.0000       0.00   1.8000        100.00  full
+PTNAND2_1  x      inner   tt      0.0000       0.00   1.8000        100.00  full
+PTNAND2_1  x      inner   ss      0.0000       0.00   1.6000        100.00  full
+PTNAND2_1  x      inner   fs      0.0000       0.00   1.8000        100.00  full
+PTNAND2_1  Y      output  tt      0.0000       0.00   1.8000        100.00  full
+PTNAND2_1  Y      output  ss      0.0000       0.00   1.6000        100.00  full
+PTNAND2_1  Y      output  fs      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   a0_n   inner   tt      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   a0_n   inner   ss      0.0000       0.00   1.6000        100.00  full
+TGMUX2_1   a0_n   inner   fs      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   a1_n   inner   tt      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   a1_n   inner   ss      0.0000       0.00   1.6000        100.00  full
+TGMUX2_1   a1_n   inner   fs      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   m      inner   tt      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   m      inner   ss      0.0000       0.00   1.6000        100.00  full
+TGMUX2_1   m      inner   fs      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   s_n    inner   tt      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   s_n    inner   ss      0.0000       0.00   1.6000        100.00  full
+TGMUX2_1   s_n    inner   fs      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   X      output  tt      0.0000       0.00   1.8000        100.00  full
+TGMUX2_1   X      output  ss      0.0000       0.00   1.6000        100.00  full
+TGMUX2_1   X      output  fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   a_n    inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   a_n    inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   a_n    inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   b_buf  inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   b_buf  inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   b_buf  inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   b_n    inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   b_n    inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   b_n    inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   c_buf  inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   c_buf  inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   c_buf  inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   c_n    inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   c_n    inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   c_n    inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   m1     inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   m1     inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   m1     inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   m2     inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   m2     inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   m2     inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   p      inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   p      inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   p      inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   p_n    inner   tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   p_n    inner   ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   p_n    inner   fs      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   X      output  tt      0.0000       0.00   1.8000        100.00  full
+TGSUM3_1   X      output  ss      0.0000       0.00   1.6000        100.00  full
+TGSUM3_1   X      output  fs      0.0000       0.00   1.8000        100.00  full
+=========  =====  ======  ======  ===========  =====  ============  ======  ====
 
-No node has a reduced swing. PTNAND2_1's restorer lifts x to VDD, and
-TGMUX2_1's transmission gates pass both levels onto m. With ``--hold 20``
-the table was the same to the printed digits. Each corner took 1.8 s of
-wall time.
+No node has a reduced swing. PTNAND2_1's restorer lifts x to VDD, and the
+transmission gates of TGMUX2_1 and TGSUM3_1 pass both levels onto m, m1 and
+m2. With ``--hold 20`` the table was the same to the printed digits. Each
+corner took 2.4 to 2.8 s of wall time.
 
 Hand calculation
 ----------------

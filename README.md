@@ -6,9 +6,10 @@ with the plain cells a block needs around them, for shuttle teams who place
 arithmetic slices with OpenROAD.
 
 Each cell is a hand-written CDL schematic (`cells/CELL/CELL.cdl`) and a Magic
-Tcl generator (`cells/CELL/CELL.tcl`). The generators place Magic's own
-SKY130 device generators and draw the row from one template
-(`tech/template.tcl`, explained in `doc/template.rst`). The characteriser
+Tcl generator (`cells/CELL/CELL.tcl`). The generators place Magic's own SKY130
+device generators and draw the row from one template (`tech/template.tcl`,
+explained in `doc/template.rst`). TGMUX2_1 and TGSUM3_1 share one
+transmission-gate multiplexer part (`layout/tgmux.tcl`). The characteriser
 (`char/`, explained in `doc/characterisation.rst`) simulates the extracted
 cells in ngspice and writes the Liberty files and Verilog models.
 
@@ -31,6 +32,7 @@ LVS on its GDS.
 | INV_1 | Y = !A | 3 | 3.2844 |
 | PTNAND2_1 | Y = !(A & B), an nfet pass network with a level restorer (`doc/studies/restorer.rst`) | 8 | 8.7584 |
 | TGMUX2_1 | X = S ? A1 : A0, inner inverters on every input, two transmission gates and a static output stage (`doc/studies/pass_driver.rst`) | 11 | 12.0428 |
+| TGSUM3_1 | X = A ^ B ^ C, two transmission-gate multiplexers in series with a restored P = A ^ B between them (`doc/studies/tgsum3.rst`) | 22 | 24.0856 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 |
 | FILL_1 | rails, wells and implants | 1 | 1.0948 |
 
