@@ -421,7 +421,7 @@ def reversal(cell, record):
         before, after = (float(value) for value in record["values"])
     except (KeyError, TypeError, ValueError):
         raise TableError(f"{cell}: cannot read the reversal record {record!r}") from None
-    if not 0 < after < before:
+    if not after < before or before <= 0:
         raise TableError(f"{cell}: the reversal record {record!r} does not fall")
     fall = 100 * (before - after) / before
     return (f"{arc} {key} falls {fall:.3g} % from {before:.4g} to {after:.4g} ns between slews {low:g}"

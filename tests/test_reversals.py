@@ -65,6 +65,12 @@ class RunTest(unittest.TestCase):
             with self.assertRaisesRegex(TableError, f"^INV_1: .*{message}"):
                 self.run_cells({"INV_1": {"seconds": 2.4, "reversals": [SEVERAL[0], bad]}})
 
+    def test_fall_to_a_negative_delay(self):
+        # A delay may pass below zero at a slow input, and that is still a fall.
+        lines, _ = self.run_cells({"INV_1": {"seconds": 2.4,
+                                             "reversals": [record("cell_fall", 0.6708, 1.5, 0.00025, 0.010, -0.002)]}})
+        self.assertIn("falls 120 % from 0.01 to -0.002 ns", lines[1])
+
     def test_missing_records_fail(self):
         with self.assertRaisesRegex(TableError, "INV_1: the results hold no reversal records"):
             self.run_cells({"INV_1": {"seconds": 2.4}})
