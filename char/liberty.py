@@ -9,7 +9,7 @@ writer and the tests.
 import re
 
 from . import config
-from .logic import Expression, LogicError, flip, when
+from .logic import Expression, LogicError, when
 
 
 class LibertyError(Exception):
@@ -93,11 +93,11 @@ def check_input_power(cell, logic, entries, slews):
             condition = Expression(entry["when"]) if entry.get("when") else None
         except (KeyError, LogicError) as error:
             raise LibertyError(f"{cell.name}: cannot read the input power condition of {pin}: {error}") from None
+        quiet = [when(state) for state in logic.quiet(pin)]
         for state in logic.states():
             if state[pin] != 0 or (condition and not condition.value(state)):
                 continue
-            partners = logic.partners(pin, state)
-            if logic.outputs(state) != logic.outputs(flip(state, (pin,) + partners)):
+            if when(state) not in quiet:
                 raise LibertyError(f"{cell.name}: {pin}'s input power when '{entry.get('when', '')}' holds in"
                                    f" {when(state)}, where {pin} moves an output")
             covered[pin].append(when(state))

@@ -390,7 +390,10 @@ def schematic_netlist(path, name):
 
 def characterise_schematic(table, schematic, corner, options, folder):
     """Netlists and a Liberty file for INV_1 and the held cell's schematic; give the two paths."""
-    (name,) = [cell for cell in table if cell != "INV_1"]
+    names = [cell for cell in table if cell != "INV_1"]
+    if len(names) != 1:
+        raise StudyError("--schematic needs a held cell other than INV_1, whose extracted netlist drives it")
+    (name,) = names
     netlists = os.path.join(folder, "extracted")
     os.makedirs(netlists, exist_ok=True)
     with open(os.path.join(netlists, f"{name}.spice"), "w") as handle:

@@ -117,6 +117,13 @@ class SchematicTest(unittest.TestCase):
         with self.assertRaisesRegex(pass_driver.StudyError, "has no subcircuit INV_1"):
             pass_driver.schematic_netlist("tests/cases/no_subckt.cdl", "INV_1")
 
+    def test_schematic_of_the_driver_itself(self):
+        table = cells.load_table("cells/cells.tcl")
+        probe = pass_driver.held(table, "INV_1=A")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(pass_driver.StudyError, "a held cell other than INV_1"):
+                pass_driver.characterise_schematic(probe, "cells/INV_1/INV_1.cdl", None, "", folder)
+
     def test_schematic_needs_a_hold(self):
         errors = io.StringIO()
         with contextlib.redirect_stderr(errors):
