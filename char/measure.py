@@ -27,6 +27,9 @@ SETTLED = 0.001
 # Tries with a four times longer wait before a point is given up.
 SETTLE_TRIES = 4
 
+# The tables of an arc
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
 
 def round_down(value, digits=2):
     """`value` cut to `digits` significant digits, never rounded up."""
@@ -110,7 +113,7 @@ class Bench:
             sources = [f"{self.vdd if config.SUPPLIES[port] == 'vdd' else 0:g}*i(vs_{port})"
                        for port in self.cell.supplies()]
             sources += [f"{self.level(bit):g}*i(vp_{pin})" for pin, bit in state.items()]
-            commands = self.hold(state) + ["op", f"let total = -({' + '.join(sources) or '0'})",
+            commands = ["destroy all"] + self.hold(state) + ["op", f"let total = -({' + '.join(sources) or '0'})",
                                            "echo value leak = $&total"]
             outputs = self.logic.outputs(state)
             for pin in outputs:
@@ -122,102 +125,118 @@ class Bench:
             figures.append({"state": state, "power": values["leak"] * 1e9})
         return figures
 
-    def pulse(self, pin, rising_first, slew, start, second):
-        """A ramp at `start` and one back at `second`, times in ns."""
-        first, last = (0.0, self.vdd) if rising_first else (self.vdd, 0.0)
-        points = [(0, first), (start, first), (start + slew, last), (second, last), (second + slew, first)]
-        return f"alter @vp_{pin}[pwl] = [ {' '.join(f'{time * 1e-9:.6g} {level:g}' for time, level in points)} ]"
+    def ramps(self, pin, levels, slew, times):
+        """`pin` from the first of `levels`, ramping to each next one at each of `times`, ns."""
+        points = [(0, levels[0])]
+        for time, level in zip(times, levels[1:]):
+            points += [(time, points[-1][1]), (time + slew, level)]
+        values = " ".join(f"{time * 1e-9:.6g} {self.level(level):g}" for time, level in points)
+        return f"alter @vp_{pin}[pwl] = [ {values} ]"
 
-    def edges(self, session, pin, partners, state, slew, loads, settle, where, arc=None):
-        """Drive `pin` up then down from `state` and measure both edges.
+    def edges(self, session, pin, partners, state, slew, loads, settle, where, arcs=()):
+        """Drive `pin` up from `state`, and down from the state after it, and measure both edges.
 
-        Returns for each edge (up, down): the input's charge, the supplies'
-        energy less leakage, and with `arc` the output's delay and transition.
+        Both edges run in one transient, the second after the outputs have
+        settled from the first.  A cell with floating nodes, which no device
+        drives in some states, runs each edge in a transient of its own from
+        the operating point of its first state, since the wait before the
+        second edge would otherwise change its delay.  Returns for each edge
+        (up, down) the input's charge and the supplies' energy less leakage,
+        and under "outputs" the delay and transition of the output of each of
+        `arcs`, all of which `pin` drives.
         """
-        start, second, stop = self.transient(session, pin, partners, state, slew, loads, settle, where)
+        moving = (pin,) + tuple(partners)
+        high = flip(state, moving)
+        if self.cell.floating:
+            runs = [[("up", state)], [("down", high)]]
+        else:
+            runs = [[("up", state), ("down", high)]]
+        result = {}
+        for run in runs:
+            windows = self.transient(session, moving, run, slew, loads, settle, where)
+            commands, names = [f"echo point {where}"], []
+            for edge, (begin, end) in windows.items():
+                commands += [
+                    f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.6g}n to={end:.6g}n",
+                    f"meas tran i_{edge} find i(vp_{pin}) at={end:.6g}n",
+                    f"meas tran e_{edge} integ supply from={begin:.6g}n to={end:.6g}n",
+                    f"meas tran p_{edge} find supply at={end:.6g}n"]
+                names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
+                for arc in arcs:
+                    commands += self.timing(arc, edge, begin)
+                    names += [f"d_{edge}_{arc.output}", f"s_{edge}_{arc.output}"]
+            commands += [f"echo value {name} = ${'&'}{name}" for name in names]
+            values = session.batch(commands, names, where)
+            for edge, (begin, end) in windows.items():
+                result[edge] = self.figures(values, arcs, loads, edge, end - begin)
+        return result
 
-        # Figures of the settled transient
-        commands, names = [f"echo point {where}"], []
-        for edge, (begin, end) in (("up", (start, second)), ("down", (second, stop))):
-            commands += [
-                f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.6g}n to={end:.6g}n",
-                f"meas tran i_{edge} find i(vp_{pin}) at={end:.6g}n",
-                f"meas tran e_{edge} integ supply from={begin:.6g}n to={end:.6g}n",
-                f"meas tran p_{edge} find supply at={end:.6g}n"]
-            names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
-        if arc:
-            commands += self.timing(arc, start, second)
-            names += ["d_up", "s_up", "d_down", "s_down"]
-        commands += [f"echo value {name} = ${'&'}{name}" for name in names]
-        values = session.batch(commands, names, where)
-        return self.figures(values, arc, loads, start, second, stop)
+    def transient(self, session, moving, run, slew, loads, settle, where):
+        """Run the edges of `run`, each (edge, state before it), with waits growing until the outputs settle.
 
-    def transient(self, session, pin, partners, state, slew, loads, settle, where):
-        """Run the edges with waits growing until the outputs settle; give the edge times used, ns."""
-        start = 0.02 + 0.1 * slew
+        Gives each edge's window from its start to its end, ns.
+        """
+        first = 0.02 + 0.1 * slew
         for _ in range(SETTLE_TRIES):
             step, limit = time_steps(slew, settle)
-            second = start + slew + settle
-            stop = second + slew + settle
-            commands = [f"echo point {where}"] + self.hold(state)
-            commands.append(self.pulse(pin, True, slew, start, second))
-            for partner in partners:
-                commands.append(self.pulse(partner, state[partner] == 0, slew, start, second))
+            starts = [first + index * (slew + settle) for index in range(len(run))]
+            stop = starts[-1] + slew + settle
+            before = run[0][1]
+            # Each transient's vectors stay in the session until destroyed,
+            # and thousands of them slow every later transient down.
+            commands = [f"echo point {where}", "destroy all"] + self.hold(before)
+            for pin in moving:
+                levels = [before[pin]] + [1 - state[pin] for _, state in run]
+                commands.append(self.ramps(pin, levels, slew, starts))
             for output, load in loads.items():
                 commands.append(f"alter cl_{output} = {load * 1e-12:.6g}")
             commands += [f"tran {step:.4g}n {stop + step:.6g}n 0 {limit:.4g}n", self.power()]
-            levels = []
-            for edge, end in (("up", second), ("down", stop)):
+            checks = []
+            for (edge, state), start in zip(run, starts):
+                end = start + slew + settle
+                levels = self.logic.outputs(flip(state, moving))
                 for output in loads:
-                    commands.append(f"meas tran v_{edge}_{output} find v({output}) at={end:.6g}n")
-                    levels.append(f"v_{edge}_{output}")
-            commands += [f"echo value {name} = ${'&'}{name}" for name in levels]
-            values = session.batch(commands, levels, where)
-            if self.settled(values, pin, partners, state, loads):
-                return start, second, stop
+                    name = f"v_{edge}_{output}"
+                    commands.append(f"meas tran {name} find v({output}) at={end:.6g}n")
+                    checks.append((name, self.level(levels[output])))
+            commands += [f"echo value {name} = ${'&'}{name}" for name, _ in checks]
+            values = session.batch(commands, [name for name, _ in checks], where)
+            if all(abs(values[name] - level) <= SETTLED * self.vdd for name, level in checks):
+                return {edge: (start, start + slew + settle) for (edge, _), start in zip(run, starts)}
             settle *= 4
         raise SimulationError(f"{where}: the outputs had not settled after {settle / 4:g} ns")
 
-    def timing(self, arc, start, second):
+    def timing(self, arc, edge, begin):
         half, lower, upper = (self.vdd * config.DELAY_THRESHOLD, self.vdd * config.SLEW_LOWER,
                               self.vdd * config.SLEW_UPPER)
-        output = arc.output
-        commands = []
-        for edge, input_edge, begin in (("up", "rise", 0), ("down", "fall", second)):
+        input_edge = "rise" if edge == "up" else "fall"
+        rising = (arc.sense == "positive_unate") == (edge == "up")
+        direction = "rise" if rising else "fall"
+        first, last = (lower, upper) if rising else (upper, lower)
+        return [
+            f"meas tran d_{edge}_{arc.output} trig v({arc.pin}) val={half:g} {input_edge}=1 td={begin:.6g}n"
+            f" targ v({arc.output}) val={half:g} {direction}=1 td={begin:.6g}n",
+            f"meas tran s_{edge}_{arc.output} trig v({arc.output}) val={first:g} {direction}=1 td={begin:.6g}n"
+            f" targ v({arc.output}) val={last:g} {direction}=1 td={begin:.6g}n"]
+
+    def figures(self, values, arcs, loads, edge, window):
+        """Charge in pC, energy in pJ, times in ns, of one edge's transient of `window` ns.
+
+        The energy leaves out the C VDD squared of each of the arcs' outputs
+        that rises on this edge, since the supply charges that load.
+        """
+        seconds = window * 1e-9
+        charge = -(values[f"q_{edge}"] - values[f"i_{edge}"] * seconds)
+        energy = values[f"e_{edge}"] - values[f"p_{edge}"] * seconds
+        result = {"charge": charge * 1e12, "energy": energy * 1e12, "outputs": {}}
+        for arc in arcs:
             rising = (arc.sense == "positive_unate") == (edge == "up")
-            direction = "rise" if rising else "fall"
-            first, last = (lower, upper) if rising else (upper, lower)
-            commands += [
-                f"meas tran d_{edge} trig v({arc.pin}) val={half:g} {input_edge}=1 td={begin:.6g}n"
-                f" targ v({output}) val={half:g} {direction}=1 td={begin:.6g}n",
-                f"meas tran s_{edge} trig v({output}) val={first:g} {direction}=1 td={begin:.6g}n"
-                f" targ v({output}) val={last:g} {direction}=1 td={begin:.6g}n"]
-        return commands
-
-    def settled(self, values, pin, partners, state, loads):
-        """Whether every output sits at its rail before each edge and at the end."""
-        high = flip(state, (pin,) + tuple(partners))
-        for edge, levels in (("up", self.logic.outputs(high)), ("down", self.logic.outputs(state))):
-            for output in loads:
-                if abs(values[f"v_{edge}_{output}"] - self.level(levels[output])) > SETTLED * self.vdd:
-                    return False
-        return True
-
-    def figures(self, values, arc, loads, start, second, stop):
-        """Charges in pC, energies in pJ, times in ns, from one transient."""
-        result = {}
-        for edge, window in (("up", second - start), ("down", stop - second)):
-            seconds = window * 1e-9
-            charge = -(values[f"q_{edge}"] - values[f"i_{edge}"] * seconds)
-            energy = values[f"e_{edge}"] - values[f"p_{edge}"] * seconds
-            result[edge] = {"charge": charge * 1e12, "energy": energy * 1e12}
-            if arc:
-                rising = (arc.sense == "positive_unate") == (edge == "up")
-                if rising:
-                    result[edge]["energy"] -= loads[arc.output] * 1e-12 * self.vdd ** 2 * 1e12
-                result[edge]["rising"] = rising
-                result[edge]["delay"] = values[f"d_{edge}"] * 1e9
-                result[edge]["transition"] = values[f"s_{edge}"] * 1e9 / config.SLEW_DERATE
+            if rising:
+                result["energy"] -= loads[arc.output] * 1e-12 * self.vdd ** 2 * 1e12
+            result["outputs"][arc.output] = {
+                "rising": rising,
+                "delay": values[f"d_{edge}_{arc.output}"] * 1e9,
+                "transition": values[f"s_{edge}_{arc.output}"] * 1e9 / config.SLEW_DERATE}
         return result
 
 
@@ -282,9 +301,9 @@ class Characteriser:
         result["seconds"] = round(time.monotonic() - started, 1)
         return result
 
-    def loads_with(self, bench, output, load):
-        """Every output at the smallest load but `output`, which takes `load`."""
-        return {name: (load if name == output else self.loads[0] if self.loads else load)
+    def loads_with(self, bench, outputs, load):
+        """Every output at the smallest load but `outputs`, which take `load`."""
+        return {name: (load if name in outputs else self.loads[0] if self.loads else load)
                 for name in bench.cell.outputs()}
 
     def size(self, bench, arc):
@@ -293,8 +312,8 @@ class Characteriser:
         def transition(slew, load):
             where = f"{bench.cell.name} {arc.name()} grid sizing slew {slew:g} load {load:g}"
             figures = bench.edges(self.session, arc.pin, arc.partners, state, slew,
-                                  self.loads_with(bench, arc.output, load), first_guess(slew, load), where, arc)
-            edges = [figures["up"]["transition"], figures["down"]["transition"]]
+                                  self.loads_with(bench, [arc.output], load), first_guess(slew, load), where, [arc])
+            edges = [figures[edge]["outputs"][arc.output]["transition"] for edge in ("up", "down")]
             return min(edges), max(edges)
 
         self.slews, self.loads = size_grid(transition)
@@ -347,47 +366,58 @@ class Characteriser:
         return figures
 
     def arcs(self, bench, arcs, result):
+        """Delay, transition and energy tables of every arc.
+
+        Arcs of one input from the same side states are the same edges seen at
+        different outputs, so they share each transient, with every one of
+        their outputs at the grid load.  A dual-rail partner's arcs are the
+        same edges again from the other rail, so their tables are copied.
+        """
         energy = {}
+        measured = {}
+        groups = {}
         for arc in arcs:
-            tables = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
-            for state in arc.states:
-                values = {key: [[0.0] * len(self.loads) for _ in self.slews] for key in tables}
+            groups.setdefault((arc.pin, tuple(arc.partners), tuple(when(state) for state in arc.states)), []).append(arc)
+        for group in groups.values():
+            sources = [self.partner(arc, measured) for arc in group]
+            if all(sources):
+                for arc, source in zip(group, sources):
+                    self.copy_partner(arc, source, measured, energy, result)
+                continue
+            first = group[0]
+            outputs = [arc.output for arc in group]
+            values = {arc.output: [] for arc in group}
+            for state in first.states:
+                grids = {arc.output: {key: [[0.0] * len(self.loads) for _ in self.slews] for key in TABLES}
+                         for arc in group}
                 row_start = None
                 for i, slew in enumerate(self.slews):
                     settle = None
                     for j, load in enumerate(self.loads):
-                        where = arc_point(bench.cell, arc, state, slew, load)
+                        where = arc_point(bench.cell, first, state, slew, load)
                         if settle is not None:
                             wait = settle * load / self.loads[j - 1]
                         else:
                             wait = max(first_guess(slew, load), row_start or 0.0)
-                        figures = bench.edges(self.session, arc.pin, arc.partners, state, slew,
-                                              self.loads_with(bench, arc.output, load), wait, where, arc)
-                        settle = max(edge["delay"] + 4 * edge["transition"] for edge in figures.values())
+                        figures = bench.edges(self.session, first.pin, first.partners, state, slew,
+                                              self.loads_with(bench, outputs, load), wait, where, group)
+                        settle = max(output["delay"] + 4 * output["transition"]
+                                     for edge in figures.values() for output in edge["outputs"].values())
                         if j == 0:
                             row_start = settle
                         for edge in figures.values():
-                            kind = "rise" if edge["rising"] else "fall"
-                            values[f"cell_{kind}"][i][j] = edge["delay"]
-                            values[f"{kind}_transition"][i][j] = edge["transition"]
-                            energy.setdefault((arc.pin, arc.output, kind), {}).setdefault(
-                                (i, j), []).append(edge["energy"])
-                for key in tables:
-                    tables[key].append(Table(self.slews, self.loads, values[key]))
-            entry = {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "partners": list(arc.partners),
-                     "states": [when(state) for state in arc.states]}
-            for key, side_tables in tables.items():
-                table = worst(side_tables)
-                what = f"{bench.cell.name} {arc.name()} {key}"
-                check_load(table, what)
-                for low, high, load, before, after in reversals(table):
-                    result["reversals"].append({"arc": arc.name(), "table": key, "slews": [low, high],
-                                                "load": load, "values": [before, after]})
-                entry[key] = table.values.tolist()
-            result["arcs"].append(entry)
-            output_rise = Table(self.slews, self.loads, entry["rise_transition"])
-            limit = self.max_capacitance(output_rise, Table(self.slews, self.loads, entry["fall_transition"]))
-            result["max_capacitance"][arc.output] = min(limit, result["max_capacitance"].get(arc.output, limit))
+                            for arc in group:
+                                output = edge["outputs"][arc.output]
+                                kind = "rise" if output["rising"] else "fall"
+                                grids[arc.output][f"cell_{kind}"][i][j] = output["delay"]
+                                grids[arc.output][f"{kind}_transition"][i][j] = output["transition"]
+                                energy.setdefault((arc.pin, arc.output, kind), {}).setdefault(
+                                    (i, j), []).append(edge["energy"])
+                for arc in group:
+                    values[arc.output].append(grids[arc.output])
+            for arc in group:
+                entry = self.entry(bench, arc, values[arc.output], result)
+                measured[self.events(arc)] = (arc, entry)
 
         for (pin, output) in sorted({(pin, output) for pin, output, _ in energy}):
             power = {"pin": pin, "output": output}
@@ -396,6 +426,51 @@ class Characteriser:
                 power[f"{kind}_power"] = [[sum(points[(i, j)]) / len(points[(i, j)]) for j in range(len(self.loads))]
                                           for i in range(len(self.slews))]
             result["power"].append(power)
+
+    @staticmethod
+    def events(arc):
+        """What an arc's transients are: its output, the inputs that move and the states they move from."""
+        moving = frozenset((arc.pin,) + tuple(arc.partners))
+        return arc.output, moving, frozenset(when(state) for state in arc.states)
+
+    def partner(self, arc, measured):
+        """The measured arc of the pair's other rail whose edges are this arc's, or None."""
+        if not arc.partners:
+            return None
+        moving = (arc.pin,) + tuple(arc.partners)
+        return measured.get((arc.output, frozenset(moving),
+                             frozenset(when(flip(state, moving)) for state in arc.states)))
+
+    def copy_partner(self, arc, source, measured, energy, result):
+        """Give `arc` the tables, energies and reversals of `source`, the partner's arc with its edges."""
+        source_arc, source_entry = source
+        entry = dict(source_entry, pin=arc.pin, sense=arc.sense, partners=list(arc.partners),
+                     states=[when(state) for state in arc.states], mirror=source_arc.name())
+        for (pin, output, kind), points in list(energy.items()):
+            if (pin, output) == (source_arc.pin, source_arc.output):
+                energy[(arc.pin, arc.output, kind)] = points
+        result["reversals"] += [dict(record, arc=arc.name()) for record in result["reversals"]
+                                if record["arc"] == source_arc.name()]
+        result["arcs"].append(entry)
+        measured[self.events(arc)] = (arc, entry)
+
+    def entry(self, bench, arc, grids, result):
+        """An arc's tables, each the slowest of its side states, with their checks."""
+        entry = {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "partners": list(arc.partners),
+                 "states": [when(state) for state in arc.states]}
+        for key in TABLES:
+            table = worst([Table(self.slews, self.loads, grid[key]) for grid in grids])
+            what = f"{bench.cell.name} {arc.name()} {key}"
+            check_load(table, what)
+            for low, high, load, before, after in reversals(table):
+                result["reversals"].append({"arc": arc.name(), "table": key, "slews": [low, high],
+                                            "load": load, "values": [before, after]})
+            entry[key] = table.values.tolist()
+        result["arcs"].append(entry)
+        output_rise = Table(self.slews, self.loads, entry["rise_transition"])
+        limit = self.max_capacitance(output_rise, Table(self.slews, self.loads, entry["fall_transition"]))
+        result["max_capacitance"][arc.output] = min(limit, result["max_capacitance"].get(arc.output, limit))
+        return entry
 
     def max_capacitance(self, rise, fall):
         """The load at which the slower output edge reaches MAX_TRANSITION from the slowest input, pF."""

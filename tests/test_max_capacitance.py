@@ -53,8 +53,8 @@ class MaxCapacitanceTest(unittest.TestCase):
                 for arc in bench.logic.arcs():
                     figures = bench.edges(session, arc.pin, arc.partners, arc.states[0], config.MAX_TRANSITION,
                                           {"Y": load}, measure.first_guess(config.MAX_TRANSITION, load),
-                                          "largest load", arc)
-                    slowest = max([slowest] + [edge["transition"] for edge in figures.values()])
+                                          "largest load", [arc])
+                    slowest = max([slowest] + [edge["outputs"]["Y"]["transition"] for edge in figures.values()])
             finally:
                 session.close()
         self.assertLess(load, 0.064, "the largest load should lie inside the grid for this check")

@@ -94,11 +94,12 @@ class FakeBench:
 
         self.cell = Cell()
 
-    def edges(self, session, pin, partners, state, slew, loads, wait, where, arc):
+    def edges(self, session, pin, partners, state, slew, loads, wait, where, arcs):
         extra = 0.01 if (state["B"] == 0) == self.first_slow else 0.0
         base = slew + 10 * loads["Y"]
-        figure = {"delay": base + extra, "transition": 2 * base + extra, "energy": 0.001}
-        return {"up": dict(figure, rising=False), "down": dict(figure, rising=True)}
+        figure = {"delay": base + extra, "transition": 2 * base + extra}
+        return {"up": {"energy": 0.001, "outputs": {"Y": dict(figure, rising=False)}},
+                "down": {"energy": 0.001, "outputs": {"Y": dict(figure, rising=True)}}}
 
 
 class SideStateTest(unittest.TestCase):

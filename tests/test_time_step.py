@@ -47,11 +47,11 @@ class TimeStepTest(unittest.TestCase):
         for name, rule in (("production", PRODUCTION), ("finer", finer)):
             measure.time_steps = rule
             figures[name] = bench.edges(session, arc.pin, arc.partners, arc.states[0], slew, {arc.output: load},
-                                        measure.first_guess(slew, load), f"{slew} {load}", arc)
+                                        measure.first_guess(slew, load), f"{slew} {load}", [arc])
         measure.time_steps = PRODUCTION
         for edge in ("up", "down"):
             for kind in ("delay", "transition"):
-                coarse, fine = figures["production"][edge][kind], figures["finer"][edge][kind]
+                coarse, fine = (figures[name][edge]["outputs"][arc.output][kind] for name in ("production", "finer"))
                 self.assertLess(abs(coarse - fine), max(0.01 * fine, 0.0005),
                                 f"{bench.cell.name} {kind} of the {edge} edge at slew {slew} ns, load {load} pF")
 
