@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := python3
-CELLS := INV_1 PTNAND2_1 TGMUX2_1 TGSUM3_1 TAP FILL_1
+CELLS := INV_1 PTNAND2_1 TGMUX2_1 TGSUM3_1 DCVSLSUM_1 TAP FILL_1
 BUILD := build
 
 # Liberty files, one a corner, as the locked limits name them

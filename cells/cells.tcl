@@ -2,7 +2,9 @@
 #
 # Each entry gives the port order of the schematic and each signal pin with
 # its direction.  Function strings use Liberty syntax.  Pass inputs enter on
-# a diffusion.
+# a diffusion.  Floating nodes are inner nodes that no device drives in some
+# input states, and the characteriser times each edge of such a cell from
+# rest.
 
 set cells {
     INV_1 {
@@ -25,6 +27,13 @@ set cells {
         ports {A B C VGND VNB VPB VPWR X}
         pins {A input B input C input X output}
         function {X "A^B^C"}
+    }
+    DCVSLSUM_1 {
+        ports {A A_N B B_N C C_N VGND VNB VPB VPWR S S_N}
+        pins {A input A_N input B input B_N input C input C_N input S output S_N output}
+        function {S "A^B^C" S_N "!(A^B^C)"}
+        legal "(A^A_N) & (B^B_N) & (C^C_N)"
+        floating {x0 x1 y0 y1}
     }
     TAP {
         ports {VGND VPWR}

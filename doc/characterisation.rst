@@ -19,6 +19,11 @@ with ``alter``, ``op``, ``tran`` and ``meas``, and removes it with ``remcirc``
 before the next cell, so that each transient solves one small cell. A cell
 without transistors (TAP, FILL_1) is simulated without the models.
 
+Each transient and operating point starts by destroying the vectors of the
+ones before it. ngspice keeps every run's vectors in the session otherwise,
+and in a probe by hand the last 50 of 400 transients of TGSUM3_1 took twice
+as long as the first 50.
+
 The section's lines stand in the deck, as in sign-off's own decks, because
 ngspice 45 takes about 9 s to load a section through ``.lib`` and 20 s more
 at each later ``source`` in the same session. With the lines in the deck a
@@ -62,13 +67,22 @@ input in the tables is such a ramp. Units are ns, pF, pJ, nW and V.
      - One transient per side state and grid point drives the input up and
        then down. The wait after each edge lasts until every output is within
        0.1 % of VDD of its rail, and a point whose outputs have not settled is
-       run again with four times the wait, up to four tries. Each table point
-       takes the slowest side state.
+       run again with four times the wait, up to four tries. A cell whose
+       table entry names floating nodes (DCVSLSUM_1) runs each edge in a
+       transient of its own, from the operating point of its first state.
+       Each table point takes the slowest side state.
    * - Side states
      - An arc is an input, an output and a sense. Its side states are the
        legal states of the other inputs in which the input moves the output
        that way. An input whose flip alone would leave the legal states takes
        its partner with it, as a dual-rail pair switches together.
+   * - Shared edges
+     - Arcs of one input with the same side states are the same edges seen
+       at different outputs, as DCVSLSUM_1's S and S_N, so they share each
+       transient, every one of their outputs at the grid load. A dual-rail
+       partner's arc, as A_N's, is the same pair of edges from the other
+       rail, so its tables and energies are copied from the arc of the true
+       rail and not simulated again.
    * - Pin capacitance
      - Charge from the input's source over the edge, less its settled current,
        over VDD, at the middle of the grid. Rise and fall are each the
@@ -80,8 +94,8 @@ input in the tables is such a ramp. Units are ns, pF, pJ, nW and V.
        within 10 % of VDD of the level the function gives.
    * - Internal energy
      - Energy from VPWR and VPB over each edge, less the settled power over
-       the same time, less the load's C VDD\ :sup:`2` on edges where the
-       output rises. Each table point is the mean over the arc's side states.
+       the same time, less the C VDD\ :sup:`2` of each load that the edge
+       charges. Each table point is the mean over the arc's side states.
    * - Input energy
      - The same energy for an input that toggles from a state in which no
        output moves, at each grid slew with the outputs at the smallest
@@ -110,6 +124,23 @@ tt read as follows.
 .. code-block:: text
 
    note: tt INV_1 has 18 slew reversals, the largest where A_to_Y_negative_unate cell_fall falls 60.9 % from 0.03296 to 0.0129 ns between slews 0.6708 and 1.5 ns at load 0.00025 pF
+
+A cell with floating nodes times each edge from an operating point because
+its delay depends on how long its inputs have been still. DCVSLSUM_1's tree
+leaves x0, x1, y0 and y1 undriven in some states, and they drift for
+hundreds of nanoseconds after an edge. A one-off run by hand of the
+characteriser's bench at ss on this tree's extracted netlist, not kept in
+the project, timed B to S falling from a 0.019 ns input into 0.17 fF at 680
+ps 1 ns after the edge before it, 651 ps 100 ns after it and 630 ps from the
+operating point. When both edges shared one transient, the second edge's
+delay followed the wait that the grid point before it had set, and one of
+its tables fell by 0.45 % with load. Its tables therefore give the delay
+after a long idle time, and a DCVSLSUM_1 whose inputs switch again within a
+few nanoseconds is up to 8 % slower than they say. In the other cells'
+schematics a device drives every inner node in every state, and their second
+edge does not depend on the wait. ``tests/test_floating.py`` times that fall
+at two waits in both ways, and the node names are checked against the
+extracted netlist.
 
 A missing netlist, a netlist whose ports differ from the table, an ngspice
 error, a failed measure, a value line that does not read as a number or a

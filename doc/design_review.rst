@@ -99,8 +99,10 @@ Plan review
      - Width sweeps are own scripts on a copy of the extracted netlist;
        benches list expected failing measures under ``may_fail``.
      - ``studies/restorer.py range`` on a copy of the extracted netlist, with
-       ``tests/test_restorer_study.py``. The DCVSL sweep and its fault are
-       not built yet (``study:dcvsl_load``, ``fault:dcvsl_wide_load``).
+       ``tests/test_restorer_study.py``, and the DCVSL load sweep
+       ``studies/dcvsl_load.py``, a sign-off command bench for the row
+       ``dcvsl_margin``, with ``tests/test_dcvsl_load.py`` and the
+       ``dcvsl_wide_load`` fault.
 
 Second review
 -------------
@@ -134,13 +136,17 @@ part's pending row.
        show.
      - DCVSLSUM_1 drives S and S_N through an output inverter each, so
        each output's delay follows its own load.
-     - ``cell:DCVSLSUM_1``
+     - DCVSLSUM_1's schematic and layout (MNS and MPS on q, MNSN and MPSN
+       on q_n), sign-off ``lvs``, and its arcs from every input to S and
+       to S_N in sign-off ``arcs`` at tt, ss and fs.
    * - 3
      - A Verilog model of DCVSLSUM that ignores A_N, B_N and C_N lets a
        block that ties A_N to A pass every simulation.
      - DCVSLSUM_1's Verilog drives S and S_N to X whenever an input pair
        is not complementary, and a test miswires one pair.
-     - ``cell:DCVSLSUM_1``, ``atpex7t:logic``
+     - ``CommittedViewsTest.test_dcvslsum_model_follows_pairs`` in
+       ``tests/test_views.py`` (Icarus, the eight legal vectors and A_N tied
+       to A), and sign-off ``logic`` with the cell's ``legal`` expression.
    * - 4
      - Select-to-output arcs are characterised with ideal data drivers, so
        the driver's resistance in series with the transmission gate is
@@ -220,8 +226,8 @@ Third review
 A third reading measured the built cells in held-out runs, which are not in
 the project, and read the characteriser, the studies and the benches. The
 rows below are the findings that the TGMUX2_1 redraw, the characterisation
-repairs and TGSUM3_1 cover. C4 and C5 came from the same reading of the code. The others
-are recorded here as their parts are built.
+repairs, TGSUM3_1 and DCVSLSUM_1 cover. C4 and C5 came from the same
+reading of the code. The others are recorded here as their parts are built.
 
 .. list-table::
    :header-rows: 1
@@ -348,3 +354,14 @@ are recorded here as their parts are built.
      - One note for each cell and corner names the count and the largest
        fall, and the full list goes to ``build/char/CORNER/reversals.txt``.
      - ``tests/test_reversals.py``.
+   * - T3
+     - medium
+     - A DCVSL load widened past the fs limit needs two fingers, and a sweep
+       that finds one load device by its terminals would void the fault's
+       bench, which counts as no catch.
+     - The load sweep finds the loads by their cross-coupled structure and
+       scales parallel devices with the same terminals together.
+     - ``NetlistTest.test_two_fingers_scaled_together`` and
+       ``SimulationTest.test_wide_fingers_fail_at_the_shipped_width`` in
+       ``tests/test_dcvsl_load.py``, on a netlist with two 0.6 um fingers a
+       load (``tests/cases/DCVSLSUM_1_two_finger_load.spice``).

@@ -318,6 +318,18 @@ def spice(all_paths, corner, header, options, folder, netlists=NETLISTS):
     return delays
 
 
+def models(corner):
+    """Model lines: sign-off's header, or the corner's section by hand."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        try:
+            with open(path) as handle:
+                return handle.read().splitlines()
+        except FileNotFoundError:
+            raise StudyError(f"no header {path} from sign-off") from None
+    return config.model_section(corner.process) + [".options seed=1"]
+
+
 def netlists_given():
     """Cells of the netlist that sign-off hands over in SIGNOFF_NETLIST, and its path.
 
@@ -427,11 +439,7 @@ def main(argv=None):
         if arguments.corner not in corners:
             raise StudyError(f"no corner {arguments.corner}")
         corner = corners[arguments.corner]
-        if os.environ.get("SIGNOFF_HEADER"):
-            with open(os.environ["SIGNOFF_HEADER"]) as handle:
-                header = handle.read().splitlines()
-        else:
-            header = config.model_section(corner.process)
+        header = models(corner)
         table = cell_table.load_table(os.path.join(ROOT, "cells", "cells.tcl"))
         full = table
         if arguments.hold is not None:

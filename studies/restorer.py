@@ -315,6 +315,32 @@ xp pd pg s s sky130_fd_pr__pfet_01v8_hvt w={wp:g} l={length:g}
 """
 
 
+def fit_devices(corner, models, options, folder, wn, wp, length):
+    """k'n, Vtn, k'p and Vtp (A/V2 and V) of an nfet and a pfet of the given sizes, fitted at VDS = VDD/2."""
+    half = corner.vdd / 2
+    path = os.path.join(folder, f"fit_{corner.name}.sp")
+    with open(path, "w") as handle:
+        handle.write(FIT_DECK.format(corner=corner.name, models="\n".join(models), options=options,
+                                     temp=corner.temp, half=half, vdd=corner.vdd, wn=wn, wp=wp, length=length))
+    session = Session(folder, os.path.join(folder, f"fit_{corner.name}.log"))
+    try:
+        session.batch([f"source {os.path.basename(path)}"], [], f"{corner.name} fit source")
+        gates = list(numpy.linspace(0.7 * corner.vdd, corner.vdd, 7))
+        n_currents, p_currents = [], []
+        for gate in gates:
+            values = session.batch([f"alter vg dc={gate:g}", f"alter vpg dc={corner.vdd - gate:g}", "op",
+                                    "let idn = -i(vd)", "let idp = -i(vpd)",
+                                    "echo value idn = $&idn", "echo value idp = $&idp"],
+                                   ["idn", "idp"], f"{corner.name} fit at {gate:g} V")
+            n_currents.append(values["idn"])
+            p_currents.append(-values["idp"])
+    finally:
+        session.close()
+    kn, vtn = fit_square_law(gates, n_currents, half, wn, length)
+    kp, vtp = fit_square_law(gates, p_currents, half, wp, length)
+    return kn, vtn, kp, vtp
+
+
 def study_hand(corners, options, folder):
     """Square-law limit of MREST against MLOW alone, beside the simulated limit."""
     pull_limit = limits()[0]
@@ -330,28 +356,7 @@ def study_hand(corners, options, folder):
     text = scale_restorer(netlist, "wrest")
     rows = []
     for corner in corners:
-        half = corner.vdd / 2
-        path = os.path.join(folder, f"fit_{corner.name}.sp")
-        with open(path, "w") as handle:
-            handle.write(FIT_DECK.format(corner=corner.name, models="\n".join(config.model_section(corner.process)),
-                                         options=options, temp=corner.temp, half=half, vdd=corner.vdd,
-                                         wn=wn, wp=wp, length=length))
-        session = Session(folder, os.path.join(folder, f"fit_{corner.name}.log"))
-        try:
-            session.batch([f"source {os.path.basename(path)}"], [], f"{corner.name} fit source")
-            gates = list(numpy.linspace(0.7 * corner.vdd, corner.vdd, 7))
-            n_currents, p_currents = [], []
-            for gate in gates:
-                values = session.batch([f"alter vg dc={gate:g}", f"alter vpg dc={corner.vdd - gate:g}", "op",
-                                        "let idn = -i(vd)", "let idp = -i(vpd)",
-                                        "echo value idn = $&idn", "echo value idp = $&idp"],
-                                       ["idn", "idp"], f"{corner.name} fit at {gate:g} V")
-                n_currents.append(values["idn"])
-                p_currents.append(-values["idp"])
-        finally:
-            session.close()
-        kn, vtn = fit_square_law(gates, n_currents, half, wn, length)
-        kp, vtp = fit_square_law(gates, p_currents, half, wp, length)
+        kn, vtn, kp, vtp = fit_devices(corner, config.model_section(corner.process), options, folder, wn, wp, length)
         hand = hand_limit(kn, vtn, kp, vtp, wn, corner.vdd)
 
         bench = Bench(corner, options, deck(corner, options, text, "restorer", f"wrest={SWEEP_START}"), folder)

@@ -35,9 +35,12 @@ class NodeFinderTest(unittest.TestCase):
         self.assertEqual(swing.labelled_nodes(read(CASE), "SWING_CASE", CASE), ["a_n", "net_carry", "x"])
 
     def test_shipped_cells(self):
-        # The nodes that the generators label with draw::net_label.
+        # The nodes that the generators label with draw::net_label, and
+        # DCVSLSUM_1's x1 and y1, which signoff extract names after the
+        # schematic although no label reaches them.
         expected = {"INV_1": [], "PTNAND2_1": ["a_n", "x"], "TGMUX2_1": ["a0_n", "a1_n", "m", "s_n"],
-                    "TGSUM3_1": ["a_n", "b_buf", "b_n", "c_buf", "c_n", "m1", "m2", "p", "p_n"]}
+                    "TGSUM3_1": ["a_n", "b_buf", "b_n", "c_buf", "c_n", "m1", "m2", "p", "p_n"],
+                    "DCVSLSUM_1": ["q", "q_n", "x0", "x1", "y0", "y1"]}
         table = cells.load_table("cells/cells.tcl")
         for name, nodes in expected.items():
             self.assertEqual(swing.cell_nodes(table[name])[1], nodes, name)

@@ -187,6 +187,39 @@ endmodule
 
 
 class CommittedViewsTest(unittest.TestCase):
+    def test_dcvslsum_model_follows_pairs(self):
+        # Every legal vector gives the sum on S and its complement on S_N, and
+        # a block that ties A_N to A sees X on both outputs.
+        bench = """
+`timescale 1ns / 1ps
+module bench;
+    reg a, a_n, b, b_n, c, c_n;
+    wire s, s_n;
+    integer v;
+    DCVSLSUM_1 dut (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .C(c), .C_N(c_n), .S(s), .S_N(s_n));
+    initial begin
+        for (v = 0; v < 8; v = v + 1) begin
+            {a, b, c} = v;
+            a_n = !a; b_n = !b; c_n = !c;
+            #5 $display("legal %0d %b %b", v, s, s_n);
+        end
+        a = 1; a_n = 1;
+        #5 $display("miswired %b %b", s, s_n);
+    end
+endmodule
+"""
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "bench.v"), "w") as handle:
+                handle.write(bench)
+            compiled = subprocess.run(["iverilog", "-o", os.path.join(folder, "sim"), "verilog/DCVSLSUM_1.v",
+                                       os.path.join(folder, "bench.v")], capture_output=True, text=True)
+            self.assertEqual(compiled.returncode, 0, compiled.stderr)
+            run = subprocess.run(["vvp", os.path.join(folder, "sim")], capture_output=True, text=True)
+        for vector in range(8):
+            total = bin(vector).count("1") % 2
+            self.assertIn(f"legal {vector} {total} {1 - total}", run.stdout)
+        self.assertIn("miswired x x", run.stdout)
+
     def test_input_power_applies_only_where_no_output_moves(self):
         # OpenSTA adds an input's groups whose condition holds to the output's
         # groups, so a toggle that moves an output must match none of them.

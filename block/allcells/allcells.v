@@ -1,9 +1,9 @@
 // allcells: every row cell that exists, in a small block with real ports.
 // TAP and FILL_1 are placed by the flow.
-module allcells (a, b, s, v, w, x, y, z);
+module allcells (a, b, s, t, u, v, w, x, y, z);
     input a, b, s;
-    output v, w, x, y, z;
-    wire a_n, a_p, b_n, b_p, w_n, y_n;
+    output t, u, v, w, x, y, z;
+    wire a_n, a_p, b_n, b_p, s_n, w_n, y_n;
 
     INV_1 a_invert (.A(a), .Y(a_n));
     INV_1 a_restore (.A(a_n), .Y(a_p));
@@ -16,4 +16,6 @@ module allcells (a, b, s, v, w, x, y, z);
     INV_1 w_out (.A(w_n), .Y(w));
     TGMUX2_1 x_mux (.A0(a_n), .A1(b_n), .S(s), .X(x));
     TGSUM3_1 v_sum (.A(a_p), .B(b_n), .C(s), .X(v));
+    INV_1 s_invert (.A(s), .Y(s_n));
+    DCVSLSUM_1 u_sum (.A(a_p), .A_N(a_n), .B(b_p), .B_N(b_n), .C(s), .C_N(s_n), .S(u), .S_N(t));
 endmodule

@@ -21,8 +21,8 @@ to the port as the port's name with a trailing underscore, as FILL_1's
 ``vnb_`` and ``vpb_``, and that piece is the port's. The study leaves all
 these out. The generators label nodes with ``draw::net_label``, and the
 study finds exactly those: x and a_n in PTNAND2_1, a0_n, a1_n, s_n and m
-in TGMUX2_1, and a_n, b_n, b_buf, m1, p, p_n, c_n, c_buf and m2 in
-TGSUM3_1. A cell with no labelled node contributes its outputs, and TAP
+in TGMUX2_1, a_n, b_n, b_buf, m1, p, p_n, c_n, c_buf and m2 in TGSUM3_1,
+and q, q_n, x0 and y0 in DCVSLSUM_1, with that cell's x1 and y1 (Results). A cell with no labelled node contributes its outputs, and TAP
 and FILL_1, which have neither, contribute no row.
 
 Each corner runs one ngspice session, with the corner's model section, its
@@ -56,79 +56,108 @@ Results
 The table is the output of ``python3 studies/swing.py`` on the build of this
 tree. Levels are in volts and shares in percent of VDD.
 
-=========  =====  ======  ======  ===========  =====  ============  ======  ====
-Cell       Node   Kind    Corner  Highest low  Share  Lowest high   Share   Mark
-=========  =====  ======  ======  ===========  =====  ============  ======  ====
-INV_1      Y      output  tt      0.0000       0.00   1.8000        100.00  full
-INV_1      Y      output  ss      0.0000       0.00   1.6000        100.00  full
-INV_1      Y      output  fs      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  a_n    inner   tt      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  a_n    inner   ss      0.0000       0.00   1.6000        100.00  full
-PTNAND2_1  a_n    inner   fs      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  x      inner   tt      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  x      inner   ss      0.0000       0.00   1.6000        100.00  full
-PTNAND2_1  x      inner   fs      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  Y      output  tt      0.0000       0.00   1.8000        100.00  full
-PTNAND2_1  Y      output  ss      0.0000       0.00   1.6000        100.00  full
-PTNAND2_1  Y      output  fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a0_n   inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a0_n   inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   a0_n   inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a1_n   inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   a1_n   inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   a1_n   inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   m      inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   m      inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   m      inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   s_n    inner   tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   s_n    inner   ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   s_n    inner   fs      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   X      output  tt      0.0000       0.00   1.8000        100.00  full
-TGMUX2_1   X      output  ss      0.0000       0.00   1.6000        100.00  full
-TGMUX2_1   X      output  fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   a_n    inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   a_n    inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   a_n    inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   b_buf  inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   b_buf  inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   b_buf  inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   b_n    inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   b_n    inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   b_n    inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   c_buf  inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   c_buf  inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   c_buf  inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   c_n    inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   c_n    inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   c_n    inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   m1     inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   m1     inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   m1     inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   m2     inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   m2     inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   m2     inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   p      inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   p      inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   p      inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   p_n    inner   tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   p_n    inner   ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   p_n    inner   fs      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   X      output  tt      0.0000       0.00   1.8000        100.00  full
-TGSUM3_1   X      output  ss      0.0000       0.00   1.6000        100.00  full
-TGSUM3_1   X      output  fs      0.0000       0.00   1.8000        100.00  full
-=========  =====  ======  ======  ===========  =====  ============  ======  ====
+==========  =====  ======  ======  ===========  =====  ===========  ======  =======
+Cell        Node   Kind    Corner  Highest low  Share  Lowest high  Share   Mark
+==========  =====  ======  ======  ===========  =====  ===========  ======  =======
+INV_1       Y      output  tt      0.0000       0.00   1.8000       100.00  full
+INV_1       Y      output  ss      0.0000       0.00   1.6000       100.00  full
+INV_1       Y      output  fs      0.0000       0.00   1.8000       100.00  full
+PTNAND2_1   a_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+PTNAND2_1   a_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+PTNAND2_1   a_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+PTNAND2_1   x      inner   tt      0.0000       0.00   1.8000       100.00  full
+PTNAND2_1   x      inner   ss      0.0000       0.00   1.6000       100.00  full
+PTNAND2_1   x      inner   fs      0.0000       0.00   1.8000       100.00  full
+PTNAND2_1   Y      output  tt      0.0000       0.00   1.8000       100.00  full
+PTNAND2_1   Y      output  ss      0.0000       0.00   1.6000       100.00  full
+PTNAND2_1   Y      output  fs      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    a0_n   inner   tt      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    a0_n   inner   ss      0.0000       0.00   1.6000       100.00  full
+TGMUX2_1    a0_n   inner   fs      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    a1_n   inner   tt      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    a1_n   inner   ss      0.0000       0.00   1.6000       100.00  full
+TGMUX2_1    a1_n   inner   fs      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    m      inner   tt      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    m      inner   ss      0.0000       0.00   1.6000       100.00  full
+TGMUX2_1    m      inner   fs      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    s_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    s_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+TGMUX2_1    s_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    X      output  tt      0.0000       0.00   1.8000       100.00  full
+TGMUX2_1    X      output  ss      0.0000       0.00   1.6000       100.00  full
+TGMUX2_1    X      output  fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    a_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    a_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    a_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    b_buf  inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    b_buf  inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    b_buf  inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    b_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    b_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    b_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    c_buf  inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    c_buf  inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    c_buf  inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    c_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    c_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    c_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    m1     inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    m1     inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    m1     inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    m2     inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    m2     inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    m2     inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    p      inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    p      inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    p      inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    p_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    p_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    p_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    X      output  tt      0.0000       0.00   1.8000       100.00  full
+TGSUM3_1    X      output  ss      0.0000       0.00   1.6000       100.00  full
+TGSUM3_1    X      output  fs      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  q      inner   tt      0.0000       0.00   1.7998       99.99   full
+DCVSLSUM_1  q      inner   ss      0.0000       0.00   1.5996       99.97   full
+DCVSLSUM_1  q      inner   fs      0.0000       0.00   1.7998       99.99   full
+DCVSLSUM_1  q_n    inner   tt      0.0000       0.00   1.7998       99.99   full
+DCVSLSUM_1  q_n    inner   ss      0.0000       0.00   1.5996       99.98   full
+DCVSLSUM_1  q_n    inner   fs      0.0000       0.00   1.7998       99.99   full
+DCVSLSUM_1  x0     inner   tt      0.0000       0.00   1.1008       61.16   reduced
+DCVSLSUM_1  x0     inner   ss      0.0000       0.00   0.9266       57.91   reduced
+DCVSLSUM_1  x0     inner   fs      0.0000       0.00   1.0132       56.29   reduced
+DCVSLSUM_1  x1     inner   tt      0.0000       0.00   1.1082       61.57   reduced
+DCVSLSUM_1  x1     inner   ss      0.0000       0.00   0.9350       58.43   reduced
+DCVSLSUM_1  x1     inner   fs      0.0000       0.00   1.0214       56.74   reduced
+DCVSLSUM_1  y0     inner   tt      0.0000       0.00   1.1331       62.95   reduced
+DCVSLSUM_1  y0     inner   ss      0.0000       0.00   0.9542       59.64   reduced
+DCVSLSUM_1  y0     inner   fs      0.0000       0.00   1.0477       58.21   reduced
+DCVSLSUM_1  y1     inner   tt      0.0000       0.00   1.1385       63.25   reduced
+DCVSLSUM_1  y1     inner   ss      0.0000       0.00   0.9606       60.04   reduced
+DCVSLSUM_1  y1     inner   fs      0.0000       0.00   1.0532       58.51   reduced
+DCVSLSUM_1  S      output  tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  S      output  ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  S      output  fs      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  S_N    output  tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  S_N    output  ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  S_N    output  fs      0.0000       0.00   1.8000       100.00  full
+==========  =====  ======  ======  ===========  =====  ===========  ======  =======
 
-No node has a reduced swing. PTNAND2_1's restorer lifts x to VDD, and the
-transmission gates of TGMUX2_1 and TGSUM3_1 pass both levels onto m, m1 and
-m2. With ``--hold 20`` the table was the same to the printed digits. Each
-corner took 2.4 to 2.8 s of wall time.
+PTNAND2_1's restorer lifts x to VDD, and the transmission gates of TGMUX2_1
+and TGSUM3_1 pass both levels onto m, m1 and m2. In DCVSLSUM_1 the loads
+pull q and q_n to VDD, while the tree's inner nodes x0, x1, y0 and y1 are
+charged through nfets only and stop a threshold short of VDD, 56 % to 63 %
+of it. They are the only reduced swings of the library. Each of them drives
+a diffusion of the tree and no gate, so no stage conducts in both devices
+because of it. x1 and y1 carry no label in the layout, and the study finds
+them because ``signoff extract`` names them after the schematic. Each corner
+took 4.0 to 4.8 s of wall time.
 
 Hand calculation
 ----------------
 
-Since every node swings fully, we compare the one node of the library that
-a single nfet pulls high, PTNAND2_1's x, with its restorer MREST removed
-from a copy of the netlist (``remove_restorer`` of ``studies/restorer.py``).
+The hand calculation takes a node that a single nfet pulls high with
+nothing to restore it, PTNAND2_1's x with its restorer MREST removed from a
+copy of the netlist (``remove_restorer`` of ``studies/restorer.py``).
 With A and B high, MPASS charges x from B, and x stops near VDD less MPASS's
 threshold. The study's own transient gives x at the end of the vector A = 1,
 B = 1, which follows A = 0, B = 1, where MLOW holds x low.
