@@ -20,8 +20,12 @@ CHARACTERISER := $(wildcard char/*.py char/*.tcl) cells/cells.tcl signoff/atpex7
 TT_LIBERTY := $(foreach file,$(LIBERTY),$(if $(findstring __tt_,$(file)),$(file)))
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 BLOCK := $(BUILD)/block/allcells
+HD_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor3_1
+HD_NETLISTS := $(HD_CELLS:%=$(BUILD)/extracted/%.spice)
+HD_COMPARISON := $(BUILD)/hd_comparison
+HD_CORNERS := tt ss
 
-.PHONY: all cells block views test unit signoff clean
+.PHONY: all cells block hd_comparison views test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -88,6 +92,23 @@ $(BLOCK)/allcells.gds: $(BLOCK)/allcells.def $(BLOCK)/klayout.lyt $(GDS)
 $(BLOCK)/allcells.png: $(BLOCK)/allcells.gds block/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PLATFORM)/sky130hd.lyp -r block/picture.py
 
+# The comparison with sky130_fd_sc_hd: the kit's cells extracted as ours are,
+# with sign-off's logs in the study's folder, then one ngspice session a corner.
+hd_comparison: $(HD_COMPARISON)/comparison.csv
+
+$(HD_NETLISTS) &: signoff/atpex7t.toml signoff/atpex7t.limits.toml
+	@mkdir -p $(HD_COMPARISON)
+	@start=$$(date +%s); \
+	signoff extract signoff/atpex7t.toml $(HD_CELLS) --out $(HD_COMPARISON)/extract > $(HD_COMPARISON)/extract.log 2>&1 \
+	  || { cat $(HD_COMPARISON)/extract.log; exit 1; }; \
+	echo "time: extract hd $$(( $$(date +%s) - start )) s"
+
+$(HD_CORNERS:%=$(HD_COMPARISON)/%.csv): $(HD_COMPARISON)/%.csv: studies/hd_comparison.py $(NETLISTS) $(HD_NETLISTS) $(LEF) $(CHARACTERISER)
+	$(PYTHON) studies/hd_comparison.py --corner $*
+
+$(HD_COMPARISON)/comparison.csv: $(HD_CORNERS:%=$(HD_COMPARISON)/%.csv)
+	$(PYTHON) studies/hd_comparison.py --merge
+
 # Refresh the committed views from the build (sign-off checks they are equal).
 views: all
 	cp $(LEF) lef/
@@ -96,7 +117,7 @@ views: all
 
 test: unit signoff
 
-unit: $(NETLISTS) $(BLOCK)/allcells.def
+unit: $(NETLISTS) $(HD_NETLISTS) $(BLOCK)/allcells.def
 	tclsh tests/all.tcl
 	$(PYTHON) tests/run.py
 
