@@ -21,11 +21,11 @@ TT_LIBERTY := $(foreach file,$(LIBERTY),$(if $(findstring __tt_,$(file)),$(file)
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 BLOCK := $(BUILD)/block/allcells
 
-.PHONY: all cells block views test unit signoff clean
+.PHONY: all cells block datasheets views test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells $(LIBERTY) $(VERILOG) block
+all: cells $(LIBERTY) $(VERILOG) block datasheets
 
 cells: $(GDS) $(LEF)
 
@@ -87,6 +87,18 @@ $(BLOCK)/allcells.gds: $(BLOCK)/allcells.def $(BLOCK)/klayout.lyt $(GDS)
 
 $(BLOCK)/allcells.png: $(BLOCK)/allcells.gds block/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PLATFORM)/sky130hd.lyp -r block/picture.py
+
+# One-page datasheets from the committed views, the GDS and the comparison with
+# sky130_fd_sc_hd, whose study `hd_comparison` writes the CSV. TAP and FILL_1
+# have no pins and get no page (scripts/datasheet.py).
+DATASHEET_CELLS := $(filter-out TAP FILL_1,$(CELLS))
+COMPARISON_CSV := $(BUILD)/hd_comparison/comparison.csv
+
+datasheets: hd_comparison $(DATASHEET_CELLS:%=$(BUILD)/datasheets/%.pdf)
+
+$(BUILD)/datasheets/%.pdf: $(BUILD)/gds/%.gds lef/%.lef lef/atpex7t_site.lef $(LIBERTY_NAMES:%=lib/%) $(COMPARISON_CSV) \
+  scripts/datasheet.py block/picture.py cells/cells.tcl signoff/atpex7t.toml signoff/atpex7t.limits.toml
+	$(PYTHON) scripts/datasheet.py --comparison $(COMPARISON_CSV) --out $(BUILD)/datasheets $*
 
 # Refresh the committed views from the build (sign-off checks they are equal).
 views: all

@@ -18,12 +18,14 @@ cells in ngspice and writes the Liberty files and Verilog models.
 | LEF | `lef/CELL.lef`, `lef/atpex7t_site.lef` | Magic, from the generated layout |
 | Liberty | `lib/atpex7t__tt_025C_1v80.lib`, `lib/atpex7t__ss_100C_1v60.lib`, `lib/atpex7t__fs_025C_1v80.lib` | `python3 -m char liberty CORNER` |
 | Verilog | `verilog/CELL.v`, with `specify` delays from the tt Liberty | `python3 -m char verilog tt` |
+| Datasheets | `build/datasheets/CELL.pdf`, one page for each cell with pins (`doc/datasheets.rst`) | `make datasheets` |
 
-These views are generated and committed, and sign-off checks that each equals
-the one just built. The block flow (`block/flow.tcl`, explained in
-`doc/block.rst`) places and routes `block/allcells`, a small block of every
-row cell, with OpenROAD on the sky130hd technology, and sign-off runs DRC and
-LVS on its GDS.
+The LEF, Liberty and Verilog views are generated and committed, and sign-off
+checks that each equals the one just built. The datasheets are built from the
+committed views and are not committed. The block flow (`block/flow.tcl`,
+explained in `doc/block.rst`) places and routes `block/allcells`, a small
+block of every row cell, with OpenROAD on the sky130hd technology, and
+sign-off runs DRC and LVS on its GDS.
 
 ## Cells
 
@@ -49,13 +51,15 @@ item, are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell's layout, GDS and LEF, extracts the cells, characterises them at tt, ss and fs, and places and routes the block, all into `build/` |
+| `make` | builds every cell's layout, GDS and LEF, extracts the cells, characterises them at tt, ss and fs, places and routes the block, and writes the datasheets, all into `build/` |
+| `make datasheets` | writes the one-page datasheets into `build/datasheets/`, after the comparison with sky130_fd_sc_hd (`hd_comparison`) |
 | `make block` | places and routes the block and draws it into `build/block/allcells/allcells.png` |
 | `make test` | runs the unit tests and sign-off |
 | `make views` | copies the built LEF, Liberty and Verilog over the committed files |
 
 The build needs Magic, Netgen, KLayout, ngspice, OpenROAD, Icarus Verilog and
-Python 3 with NumPy on the PATH, and `PDK_ROOT` set to a folder holding `sky130A`.
+Python 3 with NumPy and Matplotlib on the PATH, and `PDK_ROOT` set to a folder
+holding `sky130A`.
 `FLOW_HOME` names OpenROAD-flow-scripts' `flow` folder.
 
 ## Sign-off
