@@ -25,11 +25,11 @@ HD_NETLISTS := $(HD_CELLS:%=$(BUILD)/extracted/%.spice)
 HD_COMPARISON := $(BUILD)/hd_comparison
 HD_CORNERS := tt ss
 
-.PHONY: all cells block hd_comparison views test unit signoff clean
+.PHONY: all cells block hd_comparison datasheets views test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells $(LIBERTY) $(VERILOG) block
+all: cells $(LIBERTY) $(VERILOG) block datasheets
 
 cells: $(GDS) $(LEF)
 
@@ -108,6 +108,18 @@ $(HD_CORNERS:%=$(HD_COMPARISON)/%.csv): $(HD_COMPARISON)/%.csv: studies/hd_compa
 
 $(HD_COMPARISON)/comparison.csv: $(HD_CORNERS:%=$(HD_COMPARISON)/%.csv)
 	$(PYTHON) studies/hd_comparison.py --merge
+
+# One-page datasheets from the committed views, the GDS and the comparison with
+# sky130_fd_sc_hd, whose study `hd_comparison` writes the CSV. TAP and FILL_1
+# have no pins and get no page (scripts/datasheet.py).
+DATASHEET_CELLS := $(filter-out TAP FILL_1,$(CELLS))
+COMPARISON_CSV := $(HD_COMPARISON)/comparison.csv
+
+datasheets: $(DATASHEET_CELLS:%=$(BUILD)/datasheets/%.pdf)
+
+$(BUILD)/datasheets/%.pdf: $(BUILD)/gds/%.gds lef/%.lef lef/atpex7t_site.lef $(LIBERTY_NAMES:%=lib/%) $(COMPARISON_CSV) \
+  scripts/datasheet.py block/picture.py cells/cells.tcl signoff/atpex7t.toml signoff/atpex7t.limits.toml
+	$(PYTHON) scripts/datasheet.py --comparison $(COMPARISON_CSV) --out $(BUILD)/datasheets $*
 
 # Refresh the committed views from the build (sign-off checks they are equal).
 views: all
