@@ -35,6 +35,21 @@ set cells {
         legal "(A^A_N) & (B^B_N) & (C^C_N)"
         floating {x0 x1 y0 y1}
     }
+    INV_2 {
+        ports {A VGND VNB VPB VPWR Y}
+        pins {A input Y output}
+        function {Y "!A"}
+    }
+    BUF_2 {
+        ports {A VGND VNB VPB VPWR X}
+        pins {A input X output}
+        function {X "A"}
+    }
+    CONB {
+        ports {VGND VNB VPB VPWR HI LO}
+        pins {HI output LO output}
+        function {HI "1" LO "0"}
+    }
     TAP {
         ports {VGND VPWR}
         pins {}

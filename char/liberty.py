@@ -230,8 +230,12 @@ def output_pin(out, cell, pin, figures):
     out.open(f'pin ("{pin}")')
     out.line("direction : output;")
     out.line(f'function : "{cell.functions[pin]}";')
-    out.line(f"max_capacitance : {number(figures['max_capacitance'][pin])};")
-    out.line(f"max_transition : {number(config.MAX_TRANSITION)};")
+    # A constant output (a tie cell's) has no arc, and so no load limit.
+    if Expression(cell.functions[pin]).names():
+        if pin not in figures["max_capacitance"]:
+            raise LibertyError(f"{cell.name}: output {pin} has no max_capacitance")
+        out.line(f"max_capacitance : {number(figures['max_capacitance'][pin])};")
+        out.line(f"max_transition : {number(config.MAX_TRANSITION)};")
     related(out, cell)
     for arc in figures["arcs"]:
         if arc["output"] != pin:

@@ -132,6 +132,8 @@ def comparison(rows, cell, source):
             raise DatasheetError(f"{source} has {len(found)} tt rows of {figure} for {cell}{where}, not one")
         return found[0]
 
+    if not any(row["figure"].startswith("delay_") for row in own):
+        return hd_cells[0], [("Area", one("area", False))]
     rise, fall = one("delay_rise", True), one("delay_fall", True)
     delay = max(rise, fall, key=lambda row: row["ours"])
     return hd_cells[0], [("Area", one("area", False)),
@@ -220,9 +222,18 @@ def worst_arc(cell, library):
     return worst
 
 
+def constant(cell):
+    """Whether every output of a Liberty cell is a constant, as a tie cell's are."""
+    return all(attribute(pin, "function").strip('"') in ("0", "1")
+               for pin in cell.find("pin") if pin.attributes.get("direction") == "output")
+
+
 def corner_figures(name, library):
     """The worst arc's curves, the leakage and the switching energy of one cell at one corner."""
     cell = library.one("cell", name)
+    leakage = float(attribute(cell, "cell_leakage_power")) * 1000
+    if constant(cell):
+        return {"arc": None, "leakage": leakage, "energy": None}
     _, output, timing = worst_arc(cell, library)
     related = attribute(timing, "related_pin")
     rise = lookup_table(timing.one("cell_rise"), library)
@@ -241,7 +252,7 @@ def corner_figures(name, library):
     return {"arc": f"{related} to {output.arguments[0]}, {sense}",
             "slew": float(rise.slews[row]), "loads": rise.loads * 1000,
             "rise": rise.values[row] * 1000, "fall": fall.values[row] * 1000,
-            "leakage": float(attribute(cell, "cell_leakage_power")) * 1000, "energy": energy * 1000}
+            "leakage": leakage, "energy": energy * 1000}
 
 
 def capacitances(name, library):
@@ -279,6 +290,25 @@ def table(figure, left, top, widths, rows, size=9):
     figure.add_artist(Line2D([left, left + sum(widths)], [rule, rule], transform=figure.transFigure,
                              color="black", linewidth=0.6))
     return top - len(rows) * step
+
+
+def plot(figure, box, figures):
+    """Delay against load of the worst arc at tt and ss."""
+    axes = figure.add_axes(box)
+    for corner, colour in (("tt", "tab:blue"), ("ss", "tab:red")):
+        curves = figures[corner]
+        for edge, style in (("rise", "-"), ("fall", "--")):
+            axes.plot(curves["loads"], curves[edge], style, color=colour, marker="o", markersize=3,
+                      label=f"{corner} cell_{edge}, {curves['slew']:.4g} ns")
+
+    # Plain tick labels, because the default log labels are mathtext in a font that is not a core font.
+    axes.set_xscale("log")
+    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("Load (fF)")
+    axes.set_ylabel("Delay (ps)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="upper left")
 
 
 def page(name, cell, size, sites, figures, pins, hd_cell, compared, png, sources, run, target):
@@ -321,7 +351,8 @@ def page(name, cell, size, sites, figures, pins, hd_cell, compared, png, sources
             ("Width (sites)", str(sites), ""),
             ("Area (um2)", f"{size[0] * size[1]:.6g}", ""),
             ("Leakage (pW)", significant(tt["leakage"]), significant(ss["leakage"])),
-            ("Switching energy (fJ)", significant(tt["energy"]), significant(ss["energy"]))]
+            ("Switching energy (fJ)", *(significant(corner["energy"]) if corner["energy"] is not None else "none"
+                                        for corner in (tt, ss)))]
     power_bottom = table(figure, middle, 0.72, [0.21, 0.08, 0.08], rows)
     figure.text(middle, power_bottom, "Switching energy is the internal energy of one rise and\n"
                 f"one fall of the worst arc at {SLEW_NS:g} ns and {LOAD_FF:g} fF, without the\n"
@@ -331,26 +362,16 @@ def page(name, cell, size, sites, figures, pins, hd_cell, compared, png, sources
     # Delay against load
     top = min(pins_bottom, power_bottom) - 0.02
     figure.text(left, top, "Delay against load", fontsize=11, fontweight="bold", va="top")
-    if tt["arc"] == ss["arc"]:
+    if tt["arc"] is None:
+        figure.text(left, top - 0.022, "The outputs are constant, so the cell has no timing arc.", fontsize=9,
+                    va="top")
+    elif tt["arc"] == ss["arc"]:
         arc = f"The worst arc is {tt['arc']}"
     else:
         arc = f"The worst arc is {tt['arc']} at tt and {ss['arc']} at ss"
-    figure.text(left, top - 0.022, f"{arc}, at the table slew nearest {SLEW_NS:g} ns.", fontsize=9, va="top")
-    axes = figure.add_axes([left + 0.05, 0.30, right - left - 0.05, top - 0.06 - 0.30])
-    for corner, colour in (("tt", "tab:blue"), ("ss", "tab:red")):
-        curves = figures[corner]
-        for edge, style in (("rise", "-"), ("fall", "--")):
-            axes.plot(curves["loads"], curves[edge], style, color=colour, marker="o", markersize=3,
-                      label=f"{corner} cell_{edge}, {curves['slew']:.4g} ns")
-
-    # Plain tick labels, because the default log labels are mathtext in a font that is not a core font.
-    axes.set_xscale("log")
-    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
-    axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("Load (fF)")
-    axes.set_ylabel("Delay (ps)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="upper left")
+    if tt["arc"] is not None:
+        figure.text(left, top - 0.022, f"{arc}, at the table slew nearest {SLEW_NS:g} ns.", fontsize=9, va="top")
+        plot(figure, [left + 0.05, 0.30, right - left - 0.05, top - 0.06 - 0.30], figures)
 
     # Comparison with sky130_fd_sc_hd
     against = hd_cell if hd_cell.startswith("sky130_fd_sc_hd") else f"sky130_fd_sc_hd {hd_cell}"

@@ -45,6 +45,9 @@ HD_CELLS = {
     "sky130_fd_sc_hd__nand2_1": ("A B VGND VNB VPB VPWR Y", {"Y": "!(A&B)"}),
     "sky130_fd_sc_hd__mux2_1": ("A0 A1 S VGND VNB VPB VPWR X", {"X": "(A0&!S) | (A1&S)"}),
     "sky130_fd_sc_hd__xor3_1": ("A B C VGND VNB VPB VPWR X", {"X": "A^B^C"}),
+    "sky130_fd_sc_hd__inv_2": ("A VGND VNB VPB VPWR Y", {"Y": "!A"}),
+    "sky130_fd_sc_hd__buf_2": ("A VGND VNB VPB VPWR X", {"X": "A"}),
+    "sky130_fd_sc_hd__conb_1": ("VGND VNB VPB VPWR HI LO", {"HI": "1", "LO": "0"}),
 }
 
 # The CSV's columns, which the datasheet generator reads.
@@ -63,6 +66,10 @@ class StudyError(Exception):
 
 class Pair:
     """Our cell and the hd cell it stands for; `output` of ours is timed against `hd_output`.
+
+    A pair of tie cells has no output to time (None), and only the areas are
+    set side by side: conb_1 ties its outputs through poly resistors, so its
+    leakage is no figure to set beside a cell of transistors.
 
     `pins` maps an input of ours to the hd input whose capacitance it is set
     beside, where the names differ, as a dual-rail input's second rail.
@@ -86,6 +93,9 @@ PAIRS = [
     Pair("TGMUX2_1", "sky130_fd_sc_hd__mux2_1", "X", "X"),
     Pair("TGSUM3_1", "sky130_fd_sc_hd__xor3_1", "X", "X"),
     Pair("DCVSLSUM_1", "sky130_fd_sc_hd__xor3_1", "S", "X", {"A_N": "A", "B_N": "B", "C_N": "C"}),
+    Pair("INV_2", "sky130_fd_sc_hd__inv_2", "Y", "Y"),
+    Pair("BUF_2", "sky130_fd_sc_hd__buf_2", "X", "X"),
+    Pair("CONB", "sky130_fd_sc_hd__conb_1", None, None),
 ]
 
 
@@ -214,7 +224,7 @@ def measure_cell(session, cell, output, corner, options, netlist, folder):
         leakage = [figure["power"] for figure in bench.leakage(session)]
         pins = {pin: capacitance(session, bench, pin, SLEWS[0], LOADS[0]) for pin in cell.inputs()}
         records = []
-        for slew in SLEWS:
+        for slew in SLEWS if output else []:
             for load in LOADS:
                 loads = {name: load for name in cell.outputs()}
                 for arc, state in paths(bench.logic, output):
@@ -224,7 +234,7 @@ def measure_cell(session, cell, output, corner, options, netlist, folder):
                     records.append(record(figures, arc, state, slew, load, corner.vdd))
     finally:
         session.batch(["remcirc"], [], f"{cell.name} remove")
-    return {"capacitance": pins, "worst": worst(records), "leakage": sum(leakage) / len(leakage),
+    return {"capacitance": pins, "worst": worst(records) if output else {}, "leakage": sum(leakage) / len(leakage),
             "seconds": time.monotonic() - started}
 
 
@@ -261,6 +271,8 @@ def pair_rows(corner, pair, ours, hd, areas):
     pF, ns, pJ and nW become fF, ps, fJ and pW.
     """
     rows = [row(corner, pair, "area", None, None, areas[pair.ours], areas[pair.hd])]
+    if pair.output is None:
+        return rows
     for pin, value in ours["capacitance"].items():
         hd_pin = pair.hd_pin(pin)
         if hd_pin not in hd["capacitance"]:

@@ -17,8 +17,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import datasheet  # noqa: E402
 from char import liberty  # noqa: E402
+from char.cells import load_table  # noqa: E402
 
-CELLS = ["INV_1", "PTNAND2_1", "TGMUX2_1", "TGSUM3_1", "DCVSLSUM_1"]
+# Every cell of the table with pins gets a page.
+CELLS = [name for name, cell in load_table("cells/cells.tcl").items() if cell.pins]
 MADE_UP = "tests/cases/comparison_made_up.csv"
 TT_LIBERTY = "lib/atpex7t__tt_025C_1v80.lib"
 

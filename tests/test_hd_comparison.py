@@ -21,7 +21,7 @@ from char.tables import Table  # noqa: E402
 
 LIBERTY = "lib/atpex7t__tt_025C_1v80.lib"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-OURS = ("INV_1", "PTNAND2_1", "TGMUX2_1", "TGSUM3_1", "DCVSLSUM_1")
+OURS = tuple(pair.ours for pair in hd_comparison.PAIRS)
 
 # The study's delay of INV_1 must lie this close to our committed Liberty.
 OURS_TOLERANCE = 0.05

@@ -1,9 +1,9 @@
 // allcells: every row cell that exists, in a small block with real ports.
 // TAP and FILL_1 are placed by the flow.
-module allcells (a, b, s, t, u, v, w, x, y, z);
+module allcells (a, b, s, o, p, q, r, t, u, v, w, x, y, z);
     input a, b, s;
-    output t, u, v, w, x, y, z;
-    wire a_n, a_p, b_n, b_p, s_n, w_n, y_n;
+    output o, p, q, r, t, u, v, w, x, y, z;
+    wire a_n, a_p, b_n, b_p, one, s_n, w_n, y_n, zero;
 
     INV_1 a_invert (.A(a), .Y(a_n));
     INV_1 a_restore (.A(a_n), .Y(a_p));
@@ -18,4 +18,9 @@ module allcells (a, b, s, t, u, v, w, x, y, z);
     TGSUM3_1 v_sum (.A(a_p), .B(b_n), .C(s), .X(v));
     INV_1 s_invert (.A(s), .Y(s_n));
     DCVSLSUM_1 u_sum (.A(a_p), .A_N(a_n), .B(b_p), .B_N(b_n), .C(s), .C_N(s_n), .S(u), .S_N(t));
+    INV_2 p_drive (.A(a_p), .Y(p));
+    BUF_2 q_buffer (.A(b_n), .X(q));
+    CONB tie (.HI(one), .LO(zero));
+    PTNAND2_1 r_nand (.A(one), .B(s), .Y(r));
+    INV_1 o_invert (.A(zero), .Y(o));
 endmodule

@@ -30,6 +30,15 @@ section of the architecture). No win is required, and every miss is printed.
    * - DCVSLSUM_1
      - sky130_fd_sc_hd__xor3_1
      - S against X
+   * - INV_2
+     - sky130_fd_sc_hd__inv_2
+     - Y against Y
+   * - BUF_2
+     - sky130_fd_sc_hd__buf_2
+     - X against X
+   * - CONB
+     - sky130_fd_sc_hd__conb_1
+     - none, the outputs are constant
 
 The kit's and3_1 extracts as well, but the cell it would stand beside,
 PTAND3_1, is not drawn yet, so the study leaves it out.
@@ -329,7 +338,84 @@ Energy a cycle   0.5 ns, 16 fF  fJ    238.7    150.2  1.589 miss  196.0    121.8
 Mean leakage                    pW    7.347    15.59  0.471       32.28    56.08  0.576
 ===============  =============  ====  =======  =====  ==========  =======  =====  ==========
 
-Of the 22 judged figures of each pair and corner, the misses fall as
+The tables of INV_2, BUF_2 and CONB come from the same command on the
+build of this tree after those cells were drawn, in which the tt and ss
+sessions took 59.7 s and 71.9 s of wall time. conb_1 ties its outputs
+through two poly resistors and has no transistor, so only the areas of
+that pair are set side by side.
+
+INV_2 against inv_2
+~~~~~~~~~~~~~~~~~~~
+
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Figure           Point          Unit  tt ours  tt hd  tt ratio    ss ours  ss hd  ss ratio
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Area                            um2   4.379    3.754  1.167 miss  4.379    3.754  1.167 miss
+Capacitance A    0.1 ns, 4 fF   fF    4.061    4.701  0.864       3.968    4.599  0.863
+Rise delay       0.1 ns, 4 fF   ps    60.16    55.43  1.085 miss  76.56    68.97  1.110 miss
+Rise delay       0.1 ns, 16 fF  ps    118.4    100.7  1.176 miss  159.0    131.6  1.208 miss
+Rise delay       0.5 ns, 4 fF   ps    142.5    133.2  1.070 miss  179.0    167.2  1.071 miss
+Rise delay       0.5 ns, 16 fF  ps    228.3    207.6  1.100 miss  276.7    250.7  1.104 miss
+Fall delay       0.1 ns, 4 fF   ps    34.97    32.36  1.080 miss  48.64    45.25  1.075 miss
+Fall delay       0.1 ns, 16 fF  ps    62.13    55.70  1.115 miss  86.40    75.84  1.139 miss
+Fall delay       0.5 ns, 4 fF   ps    59.31    52.41  1.132 miss  103.8    94.10  1.103 miss
+Fall delay       0.5 ns, 16 fF  ps    122.6    108.7  1.127 miss  178.0    160.2  1.111 miss
+Rise slew        0.1 ns, 4 fF   ps    65.86    56.69  1.162 miss  89.95    73.27  1.228 miss
+Rise slew        0.1 ns, 16 fF  ps    199.1    157.9  1.261 miss  278.9    216.3  1.290 miss
+Rise slew        0.5 ns, 4 fF   ps    141.0    130.4  1.081 miss  159.9    146.1  1.095 miss
+Rise slew        0.5 ns, 16 fF  ps    241.8    212.7  1.137 miss  298.3    246.5  1.210 miss
+Fall slew        0.1 ns, 4 fF   ps    37.78    34.96  1.080 miss  44.48    40.40  1.101 miss
+Fall slew        0.1 ns, 16 fF  ps    80.31    67.65  1.187 miss  121.2    98.68  1.228 miss
+Fall slew        0.5 ns, 4 fF   ps    100.9    94.93  1.063 miss  116.0    109.4  1.061 miss
+Fall slew        0.5 ns, 16 fF  ps    164.6    151.1  1.090 miss  190.0    174.3  1.090 miss
+Energy a cycle   0.1 ns, 4 fF   fJ    19.78    21.37  0.926       16.17    17.53  0.922
+Energy a cycle   0.1 ns, 16 fF  fJ    59.72    61.48  0.971       47.70    49.25  0.968
+Energy a cycle   0.5 ns, 4 fF   fJ    19.54    21.22  0.921       15.44    16.73  0.923
+Energy a cycle   0.5 ns, 16 fF  fJ    58.67    60.33  0.973       46.65    47.97  0.972
+Mean leakage                    pW    2.760    2.917  0.946       4.533    6.819  0.665
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+
+BUF_2 against buf_2
+~~~~~~~~~~~~~~~~~~~
+
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Figure           Point          Unit  tt ours  tt hd  tt ratio    ss ours  ss hd  ss ratio
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Area                            um2   6.569    5.005  1.312 miss  6.569    5.005  1.312 miss
+Capacitance A    0.1 ns, 4 fF   fF    2.455    1.921  1.278       2.409    1.877  1.283
+Rise delay       0.1 ns, 4 fF   ps    94.19    101.7  0.926       135.4    153.7  0.881
+Rise delay       0.1 ns, 16 fF  ps    153.2    148.5  1.032 miss  218.7    219.5  0.996
+Rise delay       0.5 ns, 4 fF   ps    148.5    166.9  0.890       220.9    252.8  0.874
+Rise delay       0.5 ns, 16 fF  ps    207.7    214.4  0.969       304.6    318.5  0.956
+Fall delay       0.1 ns, 4 fF   ps    119.6    138.1  0.866       169.4    199.5  0.849
+Fall delay       0.1 ns, 16 fF  ps    151.6    168.6  0.899       217.0    244.8  0.887
+Fall delay       0.5 ns, 4 fF   ps    222.9    246.1  0.906       285.7    315.5  0.906
+Fall delay       0.5 ns, 16 fF  ps    256.8    277.4  0.926       333.5    360.6  0.925
+Rise slew        0.1 ns, 4 fF   ps    68.97    60.37  1.143 miss  99.58    88.18  1.129 miss
+Rise slew        0.1 ns, 16 fF  ps    203.3    162.0  1.255 miss  286.2    225.5  1.269 miss
+Rise slew        0.5 ns, 4 fF   ps    75.19    68.51  1.098 miss  104.4    92.38  1.130 miss
+Rise slew        0.5 ns, 16 fF  ps    205.4    165.2  1.244 miss  287.6    226.4  1.270 miss
+Fall slew        0.1 ns, 4 fF   ps    46.19    50.47  0.915       68.20    74.10  0.920
+Fall slew        0.1 ns, 16 fF  ps    96.10    91.84  1.046 miss  145.9    137.8  1.058 miss
+Fall slew        0.5 ns, 4 fF   ps    54.23    55.83  0.971       69.86    74.68  0.935
+Fall slew        0.5 ns, 16 fF  ps    101.1    94.67  1.068 miss  146.6    138.2  1.061 miss
+Energy a cycle   0.1 ns, 4 fF   fJ    38.64    41.53  0.930       31.19    33.26  0.938
+Energy a cycle   0.1 ns, 16 fF  fJ    78.66    81.82  0.961       62.79    65.18  0.963
+Energy a cycle   0.5 ns, 4 fF   fJ    37.51    40.53  0.926       30.05    32.37  0.928
+Energy a cycle   0.5 ns, 16 fF  fJ    77.26    80.37  0.961       61.51    63.99  0.961
+Mean leakage                    pW    4.140    4.239  0.977       8.778    9.275  0.946
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+
+CONB against conb_1
+~~~~~~~~~~~~~~~~~~~
+
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Figure           Point          Unit  tt ours  tt hd  tt ratio    ss ours  ss hd  ss ratio
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Area                            um2   4.379    3.754  1.167 miss  4.379    3.754  1.167 miss
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+
+Of the 22 judged figures of each timed pair and corner, the misses fall as
 follows.
 
 .. list-table::
@@ -362,6 +448,19 @@ follows.
      - 16
      - area, every fall delay, rise slew and energy, and four of the eight
        rise delays
+   * - INV_2 against inv_2
+     - 17
+     - 17
+     - area, every delay and slew
+   * - BUF_2 against buf_2
+     - 8
+     - 7
+     - area, every rise slew, the fall slews at 16 fF, and the rise delay at
+       0.1 ns and 16 fF at tt
+   * - CONB against conb_1
+     - 1
+     - 1
+     - area, its only judged figure
 
 INV_1 is slower than inv_1 at every point, because its devices are
 narrower (a 0.77 um hvt pfet and a 0.54 um nfet against 1.00 um and
