@@ -176,6 +176,29 @@ proc draw::track {k} {
     return [expr {[dict get $T li_tracks_offset] + $k * [dict get $T site_width]}]
 }
 
+# Index of the first li1 track at or right of x, and that track's x.
+proc draw::track_index {x} {
+    variable T
+    return [expr {int(ceil(($x - [track 0]) / [dict get $T site_width] - 1e-6))}]
+}
+proc draw::track_right {x} {
+    return [track [track_index $x]]
+}
+
+# X of the last li1 track at or left of x.
+proc draw::track_left {x} {
+    variable T
+    return [track [expr {int(floor(($x - [track 0]) / [dict get $T site_width] + 1e-6))}]]
+}
+
+# Width in sites of a cell whose last diffusion contact is centred at x.
+proc draw::sites_past {x} {
+    variable T
+    set rules $template::rules
+    set diff_end [expr {[template::value $rules licon_size] / 2.0 + [template::value $rules licon_diff_end]}]
+    return [expr {int(ceil(($x + $diff_end + [dict get $T cell_diff_gap]) / [dict get $T site_width] - 1e-6))}]
+}
+
 # Half width and half height of the poly pad that draw::poly_contact draws.
 proc draw::pad_half {} {
     set rules $template::rules

@@ -15,12 +15,6 @@ namespace eval tgmux {
     variable sites 11
 }
 
-# X of the first li1 track at or right of x
-proc tgmux::track_right {x} {
-    set k [expr {int(ceil(($x - [draw::track 0]) / [dict get $draw::T site_width] - 1e-6))}]
-    return [draw::track $k]
-}
-
 # The pin's li1 where the net is a pin of the cell, and plain li1 otherwise.
 proc tgmux::wire {net x1 y1 x2 y2} {
     if {[dict exists $::cells $draw::cell pins $net]} {
@@ -122,8 +116,8 @@ proc tgmux::draw {nets {a1_inner 0} {a0_reach 0}} {
     set gate_s [expr {$pad_s + $pad_width - $half_gate}]
     set source_s [expr {$gate_s - $offset}]
     set s_n [expr {$gate_s + $offset}]
-    set a0_pin_right [expr {[tgmux::track_right $pad_a0] + $li}]
-    set s_pin_right [expr {[tgmux::track_right $pad_s] + $li}]
+    set a0_pin_right [expr {[draw::track_right $pad_a0] + $li}]
+    set s_pin_right [expr {[draw::track_right $pad_s] + $li}]
     set s_n_left [expr {max($s_n - $li, $s_pin_right + $li_space)}]
     set pad_s_n [expr {$gate_s + $half_gate + $poly_space + $pad_width}]
 
@@ -141,7 +135,7 @@ proc tgmux::draw {nets {a1_inner 0} {a0_reach 0}} {
     set gate_a1 [expr {$a1_n + $offset}]
     set rail_right [expr {$gate_a1 + $offset}]
     set pad_a1 [expr {$a1_n + 2.0 * $li + $li_space}]
-    set a1_pin_right [expr {[tgmux::track_right $pad_a1] + $li}]
+    set a1_pin_right [expr {[draw::track_right $pad_a1] + $li}]
 
     # Output inverter against the right edge.  Its pad keeps the poly spacing to
     # A1's pad and li1 spacing to the A1 pin, and joins its gate on a stub as
@@ -150,7 +144,7 @@ proc tgmux::draw {nets {a1_inner 0} {a0_reach 0}} {
     set gate_x [expr {$x_out - $offset}]
     set source_x [expr {$gate_x - $offset}]
     set pad_x [expr {max($pad_a1 + 2.0 * $pad_width + $poly_space, $a1_pin_right + $li_space + $li)}]
-    set x_pin_right [expr {[tgmux::track_right $x_out] + $li}]
+    set x_pin_right [expr {[draw::track_right $x_out] + $li}]
     if {$pad_x + $li + $li_space > $x_out - $li + 1e-6} {
         error "TGMUX2_1: the output pad at $pad_x um crowds the X wire at $x_out um"
     }

@@ -224,7 +224,7 @@ def measure_cell(session, cell, output, corner, options, netlist, folder):
         leakage = [figure["power"] for figure in bench.leakage(session)]
         pins = {pin: capacitance(session, bench, pin, SLEWS[0], LOADS[0]) for pin in cell.inputs()}
         records = []
-        for slew in SLEWS if output else []:
+        for slew in SLEWS if output else ():
             for load in LOADS:
                 loads = {name: load for name in cell.outputs()}
                 for arc, state in paths(bench.logic, output):
@@ -234,7 +234,8 @@ def measure_cell(session, cell, output, corner, options, netlist, folder):
                     records.append(record(figures, arc, state, slew, load, corner.vdd))
     finally:
         session.batch(["remcirc"], [], f"{cell.name} remove")
-    return {"capacitance": pins, "worst": worst(records) if output else {}, "leakage": sum(leakage) / len(leakage),
+    figures = worst(records) if output else {}
+    return {"capacitance": pins, "worst": figures, "leakage": sum(leakage) / len(leakage),
             "seconds": time.monotonic() - started}
 
 

@@ -50,6 +50,21 @@ class LibertyTest(unittest.TestCase):
         cls.corner = config.Corner("tt", "tt", 1.8, 25, "lib/atpex7t__tt_025C_1v80.lib")
         cls.areas = {name: 1.0 for name in cls.cells}
 
+    def test_constant_output_has_no_load_limit(self):
+        figures = results(self.cells)
+        del figures["cells"]["TIE"]["max_capacitance"]["HI"]
+        library = liberty.read(liberty.write(figures, self.cells, self.areas, self.corner, "a test"))
+        pin = library.one("cell", "TIE").one("pin", "HI")
+        self.assertEqual(pin.attributes["function"][0][0].strip('"'), "1")
+        self.assertNotIn("max_capacitance", pin.attributes)
+        self.assertEqual(pin.find("timing"), [])
+
+    def test_switching_output_without_load_limit_fails(self):
+        figures = results(self.cells)
+        del figures["cells"]["MUX2"]["max_capacitance"]["X"]
+        with self.assertRaisesRegex(LibertyError, "MUX2: output X has no max_capacitance"):
+            liberty.write(figures, self.cells, self.areas, self.corner, "a test")
+
     def test_round_trip(self):
         text = liberty.write(results(self.cells), self.cells, self.areas, self.corner, "a test")
         library = liberty.read(text)

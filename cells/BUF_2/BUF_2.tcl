@@ -21,9 +21,7 @@ set licon [template::value $rules licon_size]
 set poly_space [template::value $rules poly_spacing]
 set half_gate [expr {[dict get $T gate_length] / 2.0}]
 set offset [draw::contact_offset]
-set diff_end [expr {$licon / 2.0 + [template::value $rules licon_diff_end]}]
 lassign [draw::pad_half] pad_width pad_height
-set site [dict get $T site_width]
 set tracks [dict get $T pin_tracks]
 
 # Columns
@@ -38,9 +36,8 @@ set pad_n [expr {$gate_a + $half_gate + $poly_space + $pad_width}]
 set x_drain [expr {max($gate_1 + $offset, $pad_n + 2.0 * $li + $li_space)}]
 set gate_2 [expr {$x_drain + $offset}]
 set supply_2 [expr {$gate_2 + $offset}]
-set k [expr {int(ceil(($x_drain - $pin_a) / $site - 1e-6))}]
-set x_right [expr {[draw::track $k] + $li}]
-set sites [expr {int(ceil(($supply_2 + $diff_end + [dict get $T cell_diff_gap]) / $site - 1e-6))}]
+set x_right [expr {[draw::track_right $x_drain] + $li}]
+set sites [draw::sites_past $supply_2]
 
 draw::begin BUF_2 $sites logic
 

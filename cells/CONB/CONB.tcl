@@ -37,7 +37,7 @@ set pad_lo [expr {$gate_n + $half_gate + $poly_space + $pad_width}]
 set supply $pad_lo
 set gate_p [expr {$supply + $offset}]
 set hi [expr {$gate_p + $offset}]
-set sites [expr {int(ceil(($hi + $diff_end + [dict get $T cell_diff_gap]) / $site - 1e-6))}]
+set sites [draw::sites_past $hi]
 
 # Levels: the pads at INV_1's level, HI's wire the li1 spacing above them,
 # and the short contacts clear of both
@@ -74,7 +74,7 @@ draw::rect poly $pad_lo [expr {$pad_y - $pad_height}] [expr {$gate_p + $half_gat
 
 # LO: its drain up to its pad.  HI: its drain down to the wire and along it
 # to the left pad.  Each pin reaches an li1 track.
-set lo_track [draw::track [expr {int(round(($lo - [draw::track 0]) / $site))}]]
+set lo_track [draw::track_left [expr {$lo + [dict get $T site_width] / 2.0}]]
 set hi_track [draw::track 0]
 # LO's li1 covers its pad's contact sideways only, so that the pin's lower
 # part stays one rectangle over two met1 tracks.  The pin still reaches past

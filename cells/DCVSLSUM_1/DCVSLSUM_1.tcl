@@ -11,7 +11,6 @@
 set rules $template::rules
 set vertical [dict get $T vertical]
 set height [dict get $T height]
-set site [dict get $T site_width]
 set li [expr {[template::value $rules li_width] / 2.0}]
 set li_space [template::value $rules li_spacing]
 set li_end [template::value $rules li_licon_end]
@@ -86,7 +85,7 @@ set g_b2 [expr {$c_y1a + $clear}]
 set c_x0b [expr {$g_b2 + max($clear, $stagger)}]
 
 # Second strip, its first pin on the next li1 track past the strip gap
-set k [expr {int(ceil(($c_x0b + $strip_gap + $offset - [draw::track 0]) / $site - 1e-6))}]
+set k [draw::track_index [expr {$c_x0b + $strip_gap + $offset}]]
 set g_c1 [draw::track $k]
 set c_q1 [expr {$g_c1 - $offset}]
 set c_y0b [draw::track [expr {$k + 1}]]
@@ -103,8 +102,7 @@ set pad_qn [expr {$c_q2 + $clear}]
 set c_vn [expr {$c_q2 + $strip_gap}]
 set g_sn [expr {$c_vn + $offset}]
 set c_sn [expr {$g_sn + $offset}]
-set k [expr {int(ceil(($c_sn - [draw::track 0]) / $site - 1e-6))}]
-set sn_right [expr {[draw::track $k] + $li}]
+set sn_right [expr {[draw::track_right $c_sn] + $li}]
 
 # MPLN and S's inverter
 set c_ln [expr {$sn_right + $li_space + $li}]
@@ -113,10 +111,9 @@ set pad_q [expr {$c_ln + $clear}]
 set c_vs [expr {$pad_q + $clear}]
 set g_s [expr {$c_vs + $offset}]
 set c_s [expr {$g_s + $offset}]
-set k [expr {int(floor(($c_s - [draw::track 0]) / $site + 1e-6))}]
-set s_left [expr {[draw::track $k] - $li}]
+set s_left [expr {[draw::track_left $c_s] - $li}]
 
-set sites [expr {int(ceil(($c_s + $diff_end + [dict get $T cell_diff_gap]) / $site - 1e-6))}]
+set sites [draw::sites_past $c_s]
 draw::begin DCVSLSUM_1 $sites logic
 
 # n row: the tree strips.  The generator's contacts are cleared and the

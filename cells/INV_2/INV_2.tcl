@@ -13,7 +13,6 @@ set height [dict get $T height]
 set li [expr {[template::value $template::rules li_width] / 2.0}]
 set li_space [template::value $template::rules li_spacing]
 set offset [draw::contact_offset]
-set diff_end [expr {[template::value $template::rules licon_size] / 2.0 + [template::value $template::rules licon_diff_end]}]
 
 # Columns: A's contact, a source, a gate, Y, a gate, a source
 set pin_a [draw::track 0]
@@ -24,8 +23,7 @@ set gate_1 [expr {$source_1 + $offset}]
 set drain [expr {$gate_1 + $offset}]
 set gate_2 [expr {$drain + $offset}]
 set source_2 [expr {$gate_2 + $offset}]
-set site [dict get $T site_width]
-set sites [expr {int(ceil(($source_2 + $diff_end + [dict get $T cell_diff_gap]) / $site - 1e-6))}]
+set sites [draw::sites_past $source_2]
 
 draw::begin INV_2 $sites logic
 
@@ -55,8 +53,7 @@ foreach source [list $source_1 $source_2] {
 set tracks [dict get $T pin_tracks]
 set low [expr {[lindex $tracks 0] - $li}]
 set high [expr {[lindex $tracks end] + $li}]
-set k [expr {int(ceil(($drain - $pin_a) / $site - 1e-6))}]
 draw::rect locali [expr {$drain - $li}] $yn [expr {$drain + $li}] $yp
 draw::pin A locali [expr {$pin_a - $li}] $low $a_right $high
-draw::pin Y locali [expr {$drain - $li}] $low [expr {[draw::track $k] + $li}] $high
+draw::pin Y locali [expr {$drain - $li}] $low [expr {[draw::track_right $drain] + $li}] $high
 draw::rail_pins

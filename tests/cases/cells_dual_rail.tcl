@@ -16,4 +16,9 @@ set cells {
         function {X "A^B" X_N "!(A^B)"}
         legal "(A^A_N) & (B^B_N)"
     }
+    TIE {
+        ports {VGND VNB VPB VPWR HI LO}
+        pins {HI output LO output}
+        function {HI "1" LO "0"}
+    }
 }
