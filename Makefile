@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := python3
-CELLS := INV_1 PTNAND2_1 TGMUX2_1 TGSUM3_1 DCVSLSUM_1 INV_2 BUF_2 CONB TAP FILL_1
+CELLS := INV_1 PTNAND2_1 TGMUX2_1 TGSUM3_1 DCVSLSUM_1 INV_2 BUF_2 CONB PTAND3_1 TAP FILL_1
 BUILD := build
 
 # Liberty files, one a corner, as the locked limits name them
@@ -21,7 +21,7 @@ TT_LIBERTY := $(foreach file,$(LIBERTY),$(if $(findstring __tt_,$(file)),$(file)
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 BLOCK := $(BUILD)/block/allcells
 HD_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xor3_1 \
-  sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1
+  sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__and3_1
 HD_NETLISTS := $(HD_CELLS:%=$(BUILD)/extracted/%.spice)
 HD_COMPARISON := $(BUILD)/hd_comparison
 HD_CORNERS := tt ss

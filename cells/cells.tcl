@@ -50,6 +50,12 @@ set cells {
         pins {HI output LO output}
         function {HI "1" LO "0"}
     }
+    PTAND3_1 {
+        ports {A B C VGND VNB VPB VPWR X}
+        pins {A input B input C input X output}
+        function {X "A&B&C"}
+        pass {C}
+    }
     TAP {
         ports {VGND VPWR}
         pins {}

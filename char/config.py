@@ -114,6 +114,18 @@ def models():
     return path
 
 
+def header(corner):
+    """Model lines of a study's deck: sign-off's header when it runs the study, else the corner's section."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        try:
+            with open(path) as handle:
+                return handle.read().splitlines()
+        except FileNotFoundError:
+            raise ConfigError(f"no header {path} from sign-off") from None
+    return model_section(corner.process) + [".options seed=1"]
+
+
 def model_section(process, path=None):
     """The lines of the model library's section for `process`, with absolute includes.
 

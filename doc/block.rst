@@ -87,16 +87,16 @@ and the ``routed`` check of ``signoff run`` after it.
    * - Die
      - 55.20 um by 28.56 um
    * - Cells
-     - 8 INV_1, 1 PTNAND2_1, 1 TGMUX2_1, 1 TGSUM3_1, 10 TAP and 693 FILL_1
+     - 10 INV_1, 2 PTNAND2_1, 1 TGMUX2_1, 1 TGSUM3_1, 1 DCVSLSUM_1, 1 INV_2,
+       1 BUF_2, 1 CONB, 1 PTAND3_1, 10 TAP and 626 FILL_1
    * - Utilisation
-     - 8.5 % of the core in logic cells, 9.8 % with the TAPs
+     - 17.2 % of the core in logic cells, 18.5 % with the TAPs
    * - Routed wirelength
-     - 127 um, 43 um on met1 and 84 um on met2
+     - 345 um, 140 um on met1 and 205 um on met2
    * - Detailed router violations
      - 0
    * - Flow time
-     - about 2 s in OpenROAD and 4 s for the GDS
+     - 6 s in OpenROAD and 3 s for the GDS
    * - Sign-off ``routed``
-     - the block uses FILL_1, INV_1, PTNAND2_1, TAP, TGMUX2_1 and TGSUM3_1 as now
-       drawn, LVS matches 59 devices, and Magic's and KLayout's DRC find no
-       violation
+     - the block uses every row cell as now drawn, LVS matches 112 devices,
+       and Magic's and KLayout's DRC find no violation

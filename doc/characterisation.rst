@@ -302,14 +302,15 @@ has fallen far enough to turn the restorer on. At ss its fall delay is 15
 times INV_1's and its largest load 6.5 fF. B's capacitance is that of its
 worst state, with MPASS conducting and x behind it.
 
-Each corner took 565 to 586 s of wall time and as much CPU time in ``make
--j8`` of this tree on an 8-core machine, with the three corners side by side.
-INV_1 took 2 s of it, PTNAND2_1 9 to 10 s, TGMUX2_1 71 to 74 s and TGSUM3_1
-481 to 500 s. TGMUX2_1's data inputs each have two side states, its select
-has an arc of each sense, and its inputs have six states in which no output
-moves, each measured at every grid slew. TGSUM3_1 has six arcs of two side
-states each. The CI log prints
-each cell's time and each corner's wall and CPU time.
+Each corner took 280 to 286 s of wall time and 272 to 277 s of CPU time in
+``make -j8`` of this tree on an 8-core machine, with the three corners side
+by side. INV_1 took 2 s of it, PTNAND2_1 6 s, TGMUX2_1 23 s, TGSUM3_1 113
+to 115 s, DCVSLSUM_1 106 to 110 s, PTAND3_1 21 to 23 s, INV_2 and BUF_2 3
+to 5 s each and CONB under 1 s. TGMUX2_1's data inputs each have two side
+states, its select has an arc of each sense, and its inputs have six states
+in which no output moves, each measured at every grid slew. TGSUM3_1 has six
+arcs of two side states each. The CI log prints each cell's time and each
+corner's wall and CPU time.
 
 Pass-input capacitance
 ----------------------

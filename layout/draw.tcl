@@ -123,13 +123,17 @@ proc draw::markers {} {
     box_property MASKHINTS_STDCELL [internal 0 0 $width $height]
 }
 
-# One transistor from Magic's sky130 generator, centred at (x, y).
-# Contacts are trimmed to the height given, so that their li1 keeps
-# its spacing to the li1 rails.  The instance is flattened into the cell.
-proc draw::fet {device w x y contact_height} {
+# One transistor from Magic's sky130 generator, centred at (x, y), of the
+# template's gate length unless a length is given.  Contacts are trimmed to
+# the height given, so that their li1 keeps its spacing to the li1 rails.
+# The instance is flattened into the cell.
+proc draw::fet {device w x y contact_height {length ""}} {
     variable T
     variable serial
     variable origin
+    if {$length eq ""} {
+        set length [dict get $T gate_length]
+    }
     set x [expr {$x + $origin}]
     set rules $template::rules
     set full [expr {$w - 2.0 * [template::value $rules licon_diff_end]}]
@@ -137,7 +141,7 @@ proc draw::fet {device w x y contact_height} {
     set name "fet[incr serial]"
     box values 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__$device $name \
-        w $w l [dict get $T gate_length] nf 1 m 1 guard 0 topc 0 botc 0 \
+        w $w l $length nf 1 m 1 guard 0 topc 0 botc 0 \
         full_metal 0 viasrc 0 viadrn 0 viagate 0 diffcov $cover
     set scale [scale]
     select cell $name

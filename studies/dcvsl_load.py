@@ -22,11 +22,10 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from char import config  # noqa: E402
+from char import config, schematic  # noqa: E402
 from char.ngspice import Session, SimulationError  # noqa: E402
+from char.square_law import FitError, fit_devices  # noqa: E402
 
-import pass_driver  # noqa: E402
-import restorer  # noqa: E402
 
 CELL = "DCVSLSUM_1"
 SUPPLY = "VPWR"
@@ -163,7 +162,7 @@ def values_of(words, line, where):
     if "w" not in values or "l" not in values:
         raise StudyError(f"{where}: the line '{line}' has no w or no l")
     if not {"ad", "as", "pd", "ps"} & set(values):
-        area, perimeter = values["w"] * pass_driver.DIFFUSION, 2 * (values["w"] + pass_driver.DIFFUSION)
+        area, perimeter = values["w"] * schematic.DIFFUSION, 2 * (values["w"] + schematic.DIFFUSION)
         values.update({"ad": area, "pd": perimeter, "as": area, "ps": perimeter})
     return values
 
@@ -361,8 +360,8 @@ class Bench:
 def header(corner):
     """Model lines: sign-off's header, or the corner's section by hand."""
     try:
-        return pass_driver.models(corner)
-    except pass_driver.StudyError as error:
+        return config.header(corner)
+    except config.ConfigError as error:
         raise StudyError(str(error)) from None
 
 
@@ -414,9 +413,8 @@ def run(text, where, corner, options, folder, report=print):
 def fit(corner, options, folder, load_width):
     """k'n, Vtn, k'p and |Vtp| (A/V2 and V) of a tree nfet and a load pfet, from the restorer study's fit."""
     try:
-        kn, vtn, kp, vtp = restorer.fit_devices(corner, header(corner), options, folder, TREE_WIDTH, load_width,
-                                                LENGTH)
-    except restorer.StudyError as error:
+        kn, vtn, kp, vtp = fit_devices(corner, header(corner), options, folder, TREE_WIDTH, load_width, LENGTH)
+    except FitError as error:
         raise StudyError(str(error)) from None
     return kn, vtn, kp, abs(vtp)
 

@@ -48,6 +48,7 @@ HD_CELLS = {
     "sky130_fd_sc_hd__inv_2": ("A VGND VNB VPB VPWR Y", {"Y": "!A"}),
     "sky130_fd_sc_hd__buf_2": ("A VGND VNB VPB VPWR X", {"X": "A"}),
     "sky130_fd_sc_hd__conb_1": ("VGND VNB VPB VPWR HI LO", {"HI": "1", "LO": "0"}),
+    "sky130_fd_sc_hd__and3_1": ("A B C VGND VNB VPB VPWR X", {"X": "A&B&C"}),
 }
 
 # The CSV's columns, which the datasheet generator reads.
@@ -86,7 +87,6 @@ class Pair:
         return self.pins.get(pin, pin)
 
 
-# and3_1 would pair with PTAND3_1, which is not drawn yet.
 PAIRS = [
     Pair("INV_1", "sky130_fd_sc_hd__inv_1", "Y", "Y"),
     Pair("PTNAND2_1", "sky130_fd_sc_hd__nand2_1", "Y", "Y"),
@@ -96,6 +96,7 @@ PAIRS = [
     Pair("INV_2", "sky130_fd_sc_hd__inv_2", "Y", "Y"),
     Pair("BUF_2", "sky130_fd_sc_hd__buf_2", "X", "X"),
     Pair("CONB", "sky130_fd_sc_hd__conb_1", None, None),
+    Pair("PTAND3_1", "sky130_fd_sc_hd__and3_1", "X", "X"),
 ]
 
 

@@ -29,7 +29,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from char import cells as cell_table  # noqa: E402
-from char import config, liberty, measure  # noqa: E402
+from char import config, liberty, measure, schematic  # noqa: E402
 from char.logic import flip, levels  # noqa: E402
 from char.ngspice import Session, SimulationError  # noqa: E402
 
@@ -48,11 +48,6 @@ MAX_STEP = WINDOW / 200
 
 # Spec row of the locked limits file that bounds the figure.
 ROW = "pass_driver"
-
-# Length of a diffusion with one contact, um, as Magic extracts it: a
-# schematic device gets this much area and perimeter on each side.
-DIFFUSION = 0.29
-
 
 class StudyError(Exception):
     pass
@@ -318,18 +313,6 @@ def spice(all_paths, corner, header, options, folder, netlists=NETLISTS):
     return delays
 
 
-def models(corner):
-    """Model lines: sign-off's header, or the corner's section by hand."""
-    path = os.environ.get("SIGNOFF_HEADER")
-    if path:
-        try:
-            with open(path) as handle:
-                return handle.read().splitlines()
-        except FileNotFoundError:
-            raise StudyError(f"no header {path} from sign-off") from None
-    return config.model_section(corner.process) + [".options seed=1"]
-
-
 def netlists_given():
     """Cells of the netlist that sign-off hands over in SIGNOFF_NETLIST, and its path.
 
@@ -361,46 +344,7 @@ def errors(sta, simulated):
     return found
 
 
-DEVICE = re.compile(r"^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+W=(\S+)\s+L=(\S+)\s*$",
-                    re.IGNORECASE)
-
-
-def schematic_netlist(path, name):
-    """The subcircuit `name` of a CDL schematic as an ngspice netlist, with diffusion area and perimeter."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise StudyError(f"no schematic {path}") from None
-    lines, inside, devices = [f"* {name}, from the schematic {os.path.basename(path)}"], False, 0
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1:2] == [name]
-            if inside:
-                lines.append(".subckt " + " ".join(words[1:]))
-        elif words[0].lower() == ".ends":
-            if inside:
-                lines.append(f".ends {name}")
-                if not devices:
-                    raise StudyError(f"{path}: {name} holds no device")
-                return "\n".join(lines) + "\n"
-        elif inside:
-            device = DEVICE.match(line.strip())
-            if not device:
-                raise StudyError(f"{path}: cannot read the line '{line.strip()}'")
-            label, drain, gate, source, body, model, width, length = device.groups()
-            width = float(width)
-            area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
-            lines.append(f"XM{label} {drain} {gate} {source} {body} {model} ad={area:.6g} pd={perimeter:.6g}"
-                         f" as={area:.6g} ps={perimeter:.6g} w={width:g} l={float(length):g}")
-            devices += 1
-    raise StudyError(f"{path} has no subcircuit {name}" if not inside else f"{path}: {name} has no .ends")
-
-
-def characterise_schematic(table, schematic, corner, options, folder):
+def characterise_schematic(table, schematic_path, corner, options, folder):
     """Netlists and a Liberty file for INV_1 and the held cell's schematic; give the two paths."""
     names = [cell for cell in table if cell != "INV_1"]
     if len(names) != 1:
@@ -409,7 +353,7 @@ def characterise_schematic(table, schematic, corner, options, folder):
     netlists = os.path.join(folder, "extracted")
     os.makedirs(netlists, exist_ok=True)
     with open(os.path.join(netlists, f"{name}.spice"), "w") as handle:
-        handle.write(schematic_netlist(schematic, name))
+        handle.write(schematic.netlist(schematic_path, name))
     inverter = os.path.join(NETLISTS, "INV_1.spice")
     if not os.path.isfile(inverter):
         raise StudyError(f"no extracted netlist {inverter} (run make)")
@@ -422,7 +366,7 @@ def characterise_schematic(table, schematic, corner, options, folder):
     path = os.path.join(folder, "schematic.lib")
     with open(path, "w") as handle:
         handle.write(liberty.write(results, table, {cell: 0.0 for cell in table}, corner,
-                                   f"studies/pass_driver.py --schematic {schematic}, for this study only"))
+                                   f"studies/pass_driver.py --schematic {schematic_path}, for this study only"))
     return netlists, path
 
 
@@ -439,7 +383,7 @@ def main(argv=None):
         if arguments.corner not in corners:
             raise StudyError(f"no corner {arguments.corner}")
         corner = corners[arguments.corner]
-        header = models(corner)
+        header = config.header(corner)
         table = cell_table.load_table(os.path.join(ROOT, "cells", "cells.tcl"))
         full = table
         if arguments.hold is not None:
@@ -467,7 +411,7 @@ def main(argv=None):
         print(f"* worst: the {by_name[name].describe()}, input {edge}")
         print(f"* pass inputs over {bound:g} %: {', '.join(over(found, by_name, bound)) or 'none'}")
         print(f"error_pct = {value:.3f}")
-    except (StudyError, SimulationError, config.ConfigError, cell_table.CellError) as error:
+    except (StudyError, SimulationError, config.ConfigError, cell_table.CellError, schematic.SchematicError) as error:
         print(f"pass_driver: {error}", file=sys.stderr)
         return 1
     return 0

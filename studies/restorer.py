@@ -1,15 +1,18 @@
-"""PTNAND2_1 restorer studies on copies of the extracted netlist.
+"""Restorer studies of PTNAND2_1 and PTAND3_1 on copies of the extracted netlists.
 
-The restorer MREST is found by its terminals (a pfet from VPWR to x, gated
-by Y), and its width is swept or the device removed in a copy of
-build/extracted/PTNAND2_1.spice.  The circuits are those of the sign-off
-benches in benches/, so that each study measures the spec rows' own figures.
-One ngspice session runs for each corner, with `alterparam` and `reset` for
+Each cell's restorer MREST is found by its terminals (a pfet from VPWR to the
+pass node, gated by the node's inverted level), and its width is swept or
+the device removed in a copy of the cell's netlist in build/extracted.  The
+circuits are those of the sign-off benches in benches/, which hold both
+cells, so that each study measures the spec rows' own figures.  One ngspice
+session runs for each cell and corner, with `alterparam` and `reset` for
 each width.
 
     python3 studies/restorer.py range     widths for which both restorer rows hold
-    python3 studies/restorer.py hand      square-law width limit against simulation
+    python3 studies/restorer.py hand      square-law width limit against simulation (PTNAND2_1)
     python3 studies/restorer.py static    static current with and without MREST
+    python3 studies/restorer.py static --schematic CELL=CDL
+                                          the same on a schematic of one cell
 """
 
 import argparse
@@ -18,13 +21,13 @@ import re
 import sys
 import tempfile
 
-import numpy
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from char import config  # noqa: E402
+from char import config, schematic  # noqa: E402
+from char.devices import DeviceError, find_restorer, remove_restorer, scale_restorer  # noqa: E402
 from char.ngspice import NUMBER, Session, SimulationError, parse  # noqa: E402
+from char.square_law import FitError, fit_devices  # noqa: E402
 
 NETLISTS = os.path.join(ROOT, "build", "extracted")
 
@@ -52,63 +55,40 @@ class StudyError(Exception):
     pass
 
 
+class Restored:
+    """A cell with a restored pass node, as the benches hold it.
+
+    `paths` maps each pull path to the bench instance in which it alone
+    fights the restorer, `flip` names the flip transient's output and its
+    edge, and `states` and `high` the static-current bench's figures of the
+    cell's input states and of its node held high.
+    """
+
+    def __init__(self, cell, node, gate, paths, flip, edge, states, high):
+        self.cell = cell
+        self.node = node
+        self.gate = gate
+        self.paths = paths
+        self.flip = flip
+        self.edge = edge
+        self.states = states
+        self.high = high
+
+
+RESTORED = {
+    "PTNAND2_1": Restored("PTNAND2_1", "x", "Y", {"pass": "xpass", "low": "xlow"}, "y_flip", "rise",
+                          [f"state{index:02b}_pa" for index in range(4)], "x_high"),
+    "PTAND3_1": Restored("PTAND3_1", "abc", "abc_n", {"pass": "xand_pass", "b_low": "xand_b", "a_low": "xand_a"},
+                         "x_flip", "fall", [f"state_and{index:03b}_pa" for index in range(8)], "abc_high"),
+}
+
+
 def read(path):
     try:
         with open(path) as handle:
             return handle.read()
     except FileNotFoundError:
         raise StudyError(f"no netlist {path} (run make)") from None
-
-
-def find_restorer(text):
-    """Index and words of the one pfet line from VPWR to x gated by Y."""
-    found = []
-    for index, line in enumerate(text.splitlines()):
-        words = line.split()
-        if len(words) < 6 or words[0][0] not in "XxMm" or "pfet" not in words[5]:
-            continue
-        drain, gate, source = words[1:4]
-        if gate == "Y" and {drain, source} == {"x", "VPWR"}:
-            found.append((index, words))
-    if len(found) != 1:
-        raise StudyError(f"the netlist holds {len(found)} pfets from VPWR to x gated by Y, not one")
-    return found[0]
-
-
-def scale_restorer(text, width):
-    """The netlist with MREST's width set to the expression `width`.
-
-    Its drain and source areas scale with the width, and their perimeters
-    grow by twice the change, as for a single finger.
-    """
-    index, words = find_restorer(text)
-    values = {}
-    for word in words[6:]:
-        if "=" not in word:
-            raise StudyError(f"cannot read '{word}' on the restorer's line")
-        key, value = word.split("=", 1)
-        values[key.lower()] = float(value)
-    if "w" not in values:
-        raise StudyError("the restorer's line has no w")
-    drawn = values["w"]
-    parts = words[:6] + [f"w={{{width}}}"]
-    for key, value in values.items():
-        if key in ("ad", "as"):
-            parts.append(f"{key}={{{value} * ({width}) / {drawn}}}")
-        elif key in ("pd", "ps"):
-            parts.append(f"{key}={{{value} + 2 * (({width}) - {drawn})}}")
-        elif key != "w":
-            parts.append(f"{key}={value:g}")
-    lines = text.splitlines()
-    lines[index] = " ".join(parts)
-    return "\n".join(lines) + "\n"
-
-
-def remove_restorer(text):
-    index, _ = find_restorer(text)
-    lines = text.splitlines()
-    del lines[index]
-    return "\n".join(lines) + "\n"
 
 
 def bench_parts(name):
@@ -154,14 +134,22 @@ def run_bench(session, name, names, where):
     return printed(lines, names, where)
 
 
-def deck(corner, options, ptnand2, bench, parameters=""):
-    """A deck of the bench's circuit on the given PTNAND2_1 netlist text and the extracted INV_1."""
-    inverter = read(os.path.join(NETLISTS, "INV_1.spice"))
+def netlists(given=None):
+    """Netlist texts of the extracted INV_1 and restored cells, with `given` cell texts in place of theirs."""
+    given = given or {}
+    unknown = sorted(set(given) - set(RESTORED))
+    if unknown:
+        raise StudyError(f"{', '.join(unknown)} is not a restored cell of the benches")
+    return [read(os.path.join(NETLISTS, "INV_1.spice"))] + [
+        given[cell] if cell in given else read(os.path.join(NETLISTS, f"{cell}.spice")) for cell in RESTORED]
+
+
+def deck(corner, options, texts, bench, parameters=""):
+    """A deck of the bench's circuit on the given netlist texts, which hold every cell it instantiates."""
     return "\n".join([f"* {bench} study at {corner.name}"] + config.model_section(corner.process) +
-                     [inverter, ptnand2,
-                      f".options {options}",
-                      f".temp {corner.temp:g}",
-                      f".param vdd={corner.vdd:g} {parameters}"]
+                     texts + [f".options {options}",
+                              f".temp {corner.temp:g}",
+                              f".param vdd={corner.vdd:g} {parameters}"]
                      + bench_parts(bench)[0] + [".end", ""])
 
 
@@ -178,7 +166,7 @@ def largest_holding(widths, holds):
 
 
 def worst_path(fractions):
-    """The larger x over VDD of the two pull paths, and its path."""
+    """The highest node level over VDD of the pull paths, and its path."""
     if not fractions:
         raise StudyError("no pull path was measured")
     path = max(fractions, key=lambda name: fractions[name])
@@ -196,25 +184,27 @@ class Bench:
         self.session = Session(folder, os.path.join(folder, f"study_{corner.name}.log"))
         self.session.batch([f"source {os.path.basename(path)}"], [], f"{corner.name} source")
 
-    def fractions(self, width):
-        """x over VDD on each pull path, with MREST at `width` um."""
-        where = f"{self.corner.name} pull paths at {width:g} um"
-        commands = [f"alterparam wrest={width:g}", "reset", "op",
-                    "let pass = v(xpass.x) / v(vdd)", "let low = v(xlow.x) / v(vdd)",
-                    "echo value pass = $&pass", "echo value low = $&low"]
-        return self.session.batch(commands, ["pass", "low"], where)
+    def fractions(self, restored, width):
+        """The node over VDD on each pull path, with MREST at `width` um."""
+        where = f"{self.corner.name} {restored.cell} pull paths at {width:g} um"
+        commands = [f"alterparam wrest={width:g}", "reset", "op"]
+        for path, instance in restored.paths.items():
+            commands += [f"let {path} = v({instance}.{restored.node}) / v(vdd)", f"echo value {path} = $&{path}"]
+        return self.session.batch(commands, list(restored.paths), where)
 
-    def flip(self, width):
-        """ns from B's driver edge to Y past 90 % of VDD, infinite if Y stays below it."""
-        where = f"{self.corner.name} flip at {width:g} um"
+    def flip(self, restored, width):
+        """ns from the driver's input edge to the output past 90 % of VDD rising or 10 % falling,
+        infinite if the output never gets there."""
+        where = f"{self.corner.name} {restored.cell} flip at {width:g} um"
+        level, sign = ("0.9", "") if restored.edge == "rise" else ("0.1", "-")
         commands = [f"alterparam wrest={width:g}", "reset", "tran 2p 4n",
-                    "let half = v(vdd)[0] / 2", "let ninety = 0.9 * v(vdd)[0]",
-                    "meas tran final find v(y_flip) at=4n", "let reached = final - ninety",
+                    "let half = v(vdd)[0] / 2", f"let target = {level} * v(vdd)[0]",
+                    f"meas tran final find v({restored.flip}) at=4n", f"let reached = {sign}(final - target)",
                     "echo value reached = $&reached"]
         if self.session.batch(commands, ["reached"], where)["reached"] < 0:
             return float("inf")
-        commands = ["meas tran flip trig v(in) val=$&half rise=1 targ v(y_flip) val=$&ninety rise=1",
-                    "echo value flip = $&flip"]
+        commands = [f"meas tran flip trig v(in) val=$&half rise=1 targ v({restored.flip}) val=$&target"
+                    f" {restored.edge}=1", "echo value flip = $&flip"]
         return self.session.batch(commands, ["flip"], where)["flip"] * 1e9
 
     def close(self):
@@ -233,19 +223,21 @@ def limits():
             config.spec_limit(configuration, FLIP_ROW, "max", ROOT))
 
 
-def study_range(corners, options, folder):
-    """The widest MREST for which both rows hold, at each corner."""
+def study_range(corners, options, folder, restored):
+    """The widest MREST of one cell for which both rows hold, at each corner."""
     pull_limit, flip_limit = limits()
-    text = scale_restorer(read(os.path.join(NETLISTS, "PTNAND2_1.spice")), "wrest")
+    text = scale_restorer(read(os.path.join(NETLISTS, f"{restored.cell}.spice")), "wrest",
+                          restored.node, restored.gate)
+    texts = netlists({restored.cell: text})
     rows = []
     for corner in corners:
-        bench = Bench(corner, options, deck(corner, options, text, "restorer", f"wrest={SWEEP_START}"), folder)
+        bench = Bench(corner, options, deck(corner, options, texts, "restorer", f"wrest={SWEEP_START}"), folder)
         try:
             figures = {}
 
             def holds(width):
-                path, fraction = worst_path(bench.fractions(width))
-                flip = bench.flip(width)
+                path, fraction = worst_path(bench.fractions(restored, width))
+                flip = bench.flip(restored, width)
                 figures[width] = (path, fraction, flip)
                 return fraction <= pull_limit and flip <= flip_limit
 
@@ -253,41 +245,8 @@ def study_range(corners, options, folder):
         finally:
             bench.close()
         path, fraction, flip = figures[widest]
-        rows.append((corner.name, SWEEP_START, widest, path, fraction, flip))
+        rows.append((restored.cell, corner.name, SWEEP_START, widest, path, fraction, flip))
     return rows
-
-
-def line_fit(points, vds, width, length):
-    """k' and Vt of a straight line through (gate voltage, current) points."""
-    gates, currents = zip(*points)
-    slope, intercept = numpy.polyfit(gates, currents, 1)
-    k = slope / (width / length * vds)
-    if k <= 0:
-        raise StudyError(f"the fitted k' is {k:g}, not positive")
-    vt = -(intercept / (k * width / length) + vds * vds / 2) / vds
-    return k, vt
-
-
-def fit_square_law(gate_voltages, currents, vds, width, length):
-    """k' (A/V2) and Vt (V) of Id = k' W/L ((Vgs - Vt) Vds - Vds2/2), by least squares.
-
-    Only linear-region points, with an overdrive Vgs - Vt of at least Vds, are
-    fitted. The first fit takes every point, and each later fit drops the
-    points that the previous Vt puts in saturation, until every point left is
-    linear under its own fit.
-    """
-    if len(gate_voltages) < 2:
-        raise StudyError("a fit needs two points at least")
-    points = list(zip(gate_voltages, currents))
-    while True:
-        k, vt = line_fit(points, vds, width, length)
-        linear = [(gate, current) for gate, current in points if gate - vt >= vds]
-        if len(linear) == len(points):
-            return k, vt
-        if len(linear) < 2:
-            raise StudyError(f"linear-region points at Vt = {vt:.3f} V: {len(linear)} of {len(gate_voltages)}, "
-                             f"and a fit needs two at least")
-        points = linear
 
 
 def hand_limit(kn, vtn, kp, vtp, wn, vdd):
@@ -300,51 +259,11 @@ def hand_limit(kn, vtn, kp, vtp, wn, vdd):
     return pull / push
 
 
-FIT_DECK = """* square-law fit at {corner}
-{models}
-.options {options}
-.temp {temp:g}
-vd d 0 {half:g}
-vg g 0 0
-xn d g 0 0 sky130_fd_pr__nfet_01v8 w={wn:g} l={length:g}
-vsd s 0 {vdd:g}
-vpd pd 0 {half:g}
-vpg pg 0 {vdd:g}
-xp pd pg s s sky130_fd_pr__pfet_01v8_hvt w={wp:g} l={length:g}
-.end
-"""
-
-
-def fit_devices(corner, models, options, folder, wn, wp, length):
-    """k'n, Vtn, k'p and Vtp (A/V2 and V) of an nfet and a pfet of the given sizes, fitted at VDS = VDD/2."""
-    half = corner.vdd / 2
-    path = os.path.join(folder, f"fit_{corner.name}.sp")
-    with open(path, "w") as handle:
-        handle.write(FIT_DECK.format(corner=corner.name, models="\n".join(models), options=options,
-                                     temp=corner.temp, half=half, vdd=corner.vdd, wn=wn, wp=wp, length=length))
-    session = Session(folder, os.path.join(folder, f"fit_{corner.name}.log"))
-    try:
-        session.batch([f"source {os.path.basename(path)}"], [], f"{corner.name} fit source")
-        gates = list(numpy.linspace(0.7 * corner.vdd, corner.vdd, 7))
-        n_currents, p_currents = [], []
-        for gate in gates:
-            values = session.batch([f"alter vg dc={gate:g}", f"alter vpg dc={corner.vdd - gate:g}", "op",
-                                    "let idn = -i(vd)", "let idp = -i(vpd)",
-                                    "echo value idn = $&idn", "echo value idp = $&idp"],
-                                   ["idn", "idp"], f"{corner.name} fit at {gate:g} V")
-            n_currents.append(values["idn"])
-            p_currents.append(-values["idp"])
-    finally:
-        session.close()
-    kn, vtn = fit_square_law(gates, n_currents, half, wn, length)
-    kp, vtp = fit_square_law(gates, p_currents, half, wp, length)
-    return kn, vtn, kp, vtp
-
-
 def study_hand(corners, options, folder):
-    """Square-law limit of MREST against MLOW alone, beside the simulated limit."""
+    """Square-law limit of PTNAND2_1's MREST against MLOW alone, beside the simulated limit."""
     pull_limit = limits()[0]
-    netlist = read(os.path.join(NETLISTS, "PTNAND2_1.spice"))
+    restored = RESTORED["PTNAND2_1"]
+    netlist = read(os.path.join(NETLISTS, f"{restored.cell}.spice"))
     _, restorer = find_restorer(netlist)
     low = [line.split() for line in netlist.splitlines()
            if len(line.split()) >= 6 and line.split()[2] == "a_n" and {line.split()[1], line.split()[3]} == {"x", "VGND"}]
@@ -353,15 +272,15 @@ def study_hand(corners, options, folder):
     values = dict(word.split("=", 1) for word in low[0][6:] if "=" in word)
     wn, length = float(values["w"]), float(values["l"])
     wp = float(dict(word.split("=", 1) for word in restorer[6:] if "=" in word)["w"])
-    text = scale_restorer(netlist, "wrest")
+    texts = netlists({restored.cell: scale_restorer(netlist, "wrest")})
     rows = []
     for corner in corners:
         kn, vtn, kp, vtp = fit_devices(corner, config.model_section(corner.process), options, folder, wn, wp, length)
         hand = hand_limit(kn, vtn, kp, vtp, wn, corner.vdd)
 
-        bench = Bench(corner, options, deck(corner, options, text, "restorer", f"wrest={SWEEP_START}"), folder)
+        bench = Bench(corner, options, deck(corner, options, texts, "restorer", f"wrest={SWEEP_START}"), folder)
         try:
-            simulated = bisect(lambda width: bench.fractions(width)["low"] - pull_limit,
+            simulated = bisect(lambda width: bench.fractions(restored, width)["low"] - pull_limit,
                                SWEEP_START, SWEEP_END)
         finally:
             bench.close()
@@ -384,50 +303,90 @@ def bisect(function, low, high, steps=BISECTION_STEPS):
     return (low + high) / 2
 
 
-def study_static(corners, options, folder):
-    """Static-current figures of the bench with the restorer and without it, at each corner."""
-    netlist = read(os.path.join(NETLISTS, "PTNAND2_1.spice"))
+def study_static(corners, options, folder, restored, netlist=None):
+    """Static-current figures of one cell in the bench, with its restorer and without it, at each corner.
+
+    The cell's extracted netlist is used unless `netlist` gives another text.
+    The ratios are the cell's own worst state over INV_1's mean leakage; the
+    bench's figure `ratio` takes the worse of the two cells.
+    """
+    if netlist is None:
+        netlist = read(os.path.join(NETLISTS, f"{restored.cell}.spice"))
+    names = restored.states + ["inverter_pa", restored.high]
     rows = []
     for corner in corners:
         figures = {}
-        for name, text in (("with", netlist), ("without", remove_restorer(netlist))):
-            path = os.path.join(folder, f"static_{name}_{corner.name}.sp")
+        for name, text in (("with", netlist), ("without", remove_restorer(netlist, restored.node, restored.gate))):
+            path = os.path.join(folder, f"static_{restored.cell}_{name}_{corner.name}.sp")
             with open(path, "w") as handle:
-                handle.write(deck(corner, options, text, "static_current"))
-            session = Session(folder, os.path.join(folder, f"static_{name}_{corner.name}.log"))
+                handle.write(deck(corner, options, netlists({restored.cell: text}), "static_current"))
+            session = Session(folder, os.path.join(folder, f"static_{restored.cell}_{name}_{corner.name}.log"))
             try:
                 session.batch([f"source {os.path.basename(path)}"], [], f"{corner.name} {name} source")
-                figures[name] = run_bench(session, "static_current", ["worst_pa", "inverter_pa", "ratio", "x_high"],
-                                          f"{corner.name} static current {name} the restorer")
+                figures[name] = run_bench(session, "static_current", names,
+                                          f"{corner.name} {restored.cell} static current {name} the restorer")
             finally:
                 session.close()
-        rows.append((corner.name, figures["with"]["worst_pa"], figures["without"]["worst_pa"],
-                     figures["with"]["inverter_pa"], figures["with"]["ratio"], figures["without"]["ratio"],
-                     figures["with"]["x_high"], figures["without"]["x_high"]))
+        inverter = figures["with"]["inverter_pa"]
+        if inverter <= 0:
+            raise StudyError(f"{corner.name}: INV_1's mean leakage is {inverter:g} pA, not positive")
+        state_with, current_with = worst_state(figures["with"], restored.states)
+        state_without, current_without = worst_state(figures["without"], restored.states)
+        rows.append((restored.cell, corner.name, state_with, current_with, state_without, current_without, inverter,
+                     current_with / inverter, current_without / inverter,
+                     figures["with"][restored.high], figures["without"][restored.high]))
     return rows
+
+
+def worst_state(figures, states):
+    """The input state of the highest current among the bench's state figures, as its inputs' levels, and that current."""
+    if not states:
+        raise StudyError("no input state was measured")
+    name = max(states, key=lambda state: figures[state])
+    return re.search(r"(\d+)_pa$", name).group(1), figures[name]
+
+
+def given_schematic(text):
+    """{cell: netlist text} of `--schematic CELL=CDL`, or empty without it."""
+    if text is None:
+        return {}
+    cell, separator, path = text.partition("=")
+    if not separator or not path:
+        raise StudyError(f"--schematic '{text}' is not CELL=CDL")
+    if cell not in RESTORED:
+        raise StudyError(f"{cell} is not a restored cell of the benches")
+    return {cell: schematic.netlist(path, cell)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/restorer.py")
     parser.add_argument("study", choices=("range", "hand", "static"))
+    parser.add_argument("--schematic", metavar="CELL=CDL",
+                        help="with static, run that cell's schematic in place of its extracted netlist")
     arguments = parser.parse_args(argv)
     try:
         corners, options = config.load(os.path.join(ROOT, "signoff", "atpex7t.toml"), ROOT)
         ci = [corners[name] for name in ("tt", "ss", "fs")]
         with tempfile.TemporaryDirectory() as folder:
             if arguments.study == "range":
-                print("corner  narrowest_um  widest_um  worst_path  x_fraction  flip_ns")
-                for row in study_range(ci + [SF], options, folder):
-                    print("%-6s  %12.2f  %9.2f  %-10s  %10.3f  %7.3f" % row)
+                print("cell       corner  narrowest_um  widest_um  worst_path  x_fraction  flip_ns")
+                for restored in RESTORED.values():
+                    for row in study_range(ci + [SF], options, folder, restored):
+                        print("%-9s  %-6s  %12.2f  %9.2f  %-10s  %10.3f  %7.3f" % row)
             elif arguments.study == "hand":
                 print("corner  kn_uA_per_V2  vtn_V  kp_uA_per_V2  vtp_V  hand_um  simulated_um  ratio")
                 for row in study_hand(ci, options, folder):
                     print("%-6s  %12.1f  %5.3f  %12.1f  %5.3f  %7.2f  %12.2f  %5.2f" % (row + (row[5] / row[6],)))
             else:
-                print("corner  with_pA  without_pA  inv_1_pA  ratio_with  ratio_without  x_with_V  x_without_V")
-                for row in study_static(ci, options, folder):
-                    print("%-6s  %7.2f  %10.1f  %8.3f  %10.2f  %13.0f  %8.3f  %11.3f" % row)
-    except (StudyError, SimulationError, config.ConfigError) as error:
+                given = given_schematic(arguments.schematic)
+                print("cell       corner  state_with  with_pA  state_without  without_pA  inv_1_pA  ratio_with  ratio_without"
+                      "  x_with_V  x_without_V")
+                for restored in RESTORED.values():
+                    if given and restored.cell not in given:
+                        continue
+                    for row in study_static(ci, options, folder, restored, given.get(restored.cell)):
+                        print("%-9s  %-6s  %10s  %7.2f  %13s  %10.1f  %8.3f  %10.2f  %13.0f  %8.3f  %11.3f" % row)
+    except (StudyError, SimulationError, config.ConfigError, DeviceError, FitError, schematic.SchematicError) as error:
         print(f"restorer: {error}", file=sys.stderr)
         return 1
     return 0

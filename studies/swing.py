@@ -23,14 +23,13 @@ import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "studies"))
 
 from char import cells as cell_table  # noqa: E402
 from char import config  # noqa: E402
+from char.devices import DeviceError, remove_restorer  # noqa: E402
 from char.logic import levels  # noqa: E402
 from char.measure import time_steps  # noqa: E402
 from char.ngspice import Session, SimulationError  # noqa: E402
-from restorer import StudyError as RestorerError, remove_restorer  # noqa: E402
 
 NETLISTS = os.path.join(ROOT, "build", "extracted")
 
@@ -386,7 +385,7 @@ def study_hand(corner, options, table, folder, hold=HOLD):
     # x with A and B high, in the study's own transient on a copy without MREST
     try:
         copy = remove_restorer(text)
-    except RestorerError as error:
+    except DeviceError as error:
         raise StudyError(str(error)) from None
     bare = os.path.join(folder, "PTNAND2_1.spice")
     with open(bare, "w") as handle:

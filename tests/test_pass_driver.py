@@ -97,26 +97,6 @@ class HoldTest(unittest.TestCase):
 
 
 class SchematicTest(unittest.TestCase):
-    def test_devices_with_diffusion(self):
-        text = pass_driver.schematic_netlist("cells/INV_1/INV_1.cdl", "INV_1")
-        devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
-        self.assertEqual(len(devices), 2)
-        nfet = next(words for words in devices if "sky130_fd_pr__nfet_01v8" in words)
-        self.assertEqual(nfet[1:5], ["Y", "A", "VGND", "VNB"])
-        self.assertIn("ad=0.1566", nfet)
-        self.assertIn("ps=1.66", nfet)
-        self.assertIn(".subckt INV_1 A VGND VNB VPB VPWR Y", text)
-
-    def test_garbled_device_line(self):
-        with self.assertRaisesRegex(pass_driver.StudyError, "cannot read the line 'MN Y A VGND VNB"):
-            pass_driver.schematic_netlist("tests/cases/schematic_garbled.cdl", "INV_1")
-
-    def test_missing_schematic_or_subcircuit(self):
-        with self.assertRaisesRegex(pass_driver.StudyError, "no schematic tests/cases/no_such.cdl"):
-            pass_driver.schematic_netlist("tests/cases/no_such.cdl", "INV_1")
-        with self.assertRaisesRegex(pass_driver.StudyError, "has no subcircuit INV_1"):
-            pass_driver.schematic_netlist("tests/cases/no_subckt.cdl", "INV_1")
-
     def test_schematic_of_the_driver_itself(self):
         table = cells.load_table("cells/cells.tcl")
         probe = pass_driver.held(table, "INV_1=A")

@@ -1,4 +1,4 @@
-"""Tests of the PTNAND2_1 restorer studies."""
+"""Tests of the PTNAND2_1 and PTAND3_1 restorer studies."""
 
 import contextlib
 import io
@@ -74,33 +74,43 @@ class WorstPathTest(unittest.TestCase):
         self.assertEqual(restorer.worst_path({"pass": 0.30, "low": 0.12}), ("pass", 0.30))
         self.assertEqual(restorer.worst_path({"pass": 0.12, "low": 0.30}), ("low", 0.30))
 
+    def test_three_paths_in_every_place(self):
+        for values in ((0.31, 0.12, 0.05), (0.05, 0.31, 0.12), (0.12, 0.05, 0.31)):
+            fractions = dict(zip(("pass", "b_low", "a_low"), values))
+            self.assertEqual(restorer.worst_path(fractions)[1], 0.31)
+
+    def test_worst_state_in_both_orders(self):
+        states = ["state_and010_pa", "state_and011_pa"]
+        self.assertEqual(restorer.worst_state({"state_and010_pa": 6.1, "state_and011_pa": 46.5}, states),
+                         ("011", 46.5))
+        self.assertEqual(restorer.worst_state({"state_and010_pa": 46.5, "state_and011_pa": 6.1}, states),
+                         ("010", 46.5))
+
+    def test_no_state(self):
+        with self.assertRaisesRegex(restorer.StudyError, "no input state"):
+            restorer.worst_state({}, [])
+
     def test_no_path(self):
         with self.assertRaisesRegex(restorer.StudyError, "no pull path"):
             restorer.worst_path({})
 
 
 class NetlistTest(unittest.TestCase):
-    def test_without_the_restorer(self):
-        with self.assertRaisesRegex(restorer.StudyError, "holds 0 pfets from VPWR to x gated by Y"):
-            restorer.find_restorer(text("tests/cases/PTNAND2_1_no_restorer.spice"))
-
-    def test_two_restorers(self):
-        with self.assertRaisesRegex(restorer.StudyError, "holds 2 pfets"):
-            restorer.find_restorer(text("tests/cases/PTNAND2_1_two_restorers.spice"))
-
-    def test_garbled_restorer_line(self):
-        with self.assertRaisesRegex(restorer.StudyError, "cannot read 'w0.42'"):
-            restorer.scale_restorer(text("tests/cases/PTNAND2_1_garbled_restorer.spice"), "wrest")
-
     def test_missing_netlist(self):
         with self.assertRaisesRegex(restorer.StudyError, "no netlist tests/cases/no_such.spice"):
             restorer.read("tests/cases/no_such.spice")
 
-    def test_scaled_and_removed(self):
-        netlist = text("tests/cases/PTNAND2_1_two_restorers.spice").replace("X7 VPWR Y x", "X7 VPWR Y b")
-        scaled = restorer.scale_restorer(netlist, "wrest")
-        self.assertIn("X6 x Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wrest} l=0.15", scaled)
-        self.assertNotIn("X6", restorer.remove_restorer(netlist))
+    def test_unknown_cell_netlist(self):
+        with self.assertRaisesRegex(restorer.StudyError, "TGMUX2_1 is not a restored cell"):
+            restorer.netlists({"TGMUX2_1": ""})
+
+    def test_schematic_option(self):
+        with self.assertRaisesRegex(restorer.StudyError, "--schematic 'PTAND3_1' is not CELL=CDL"):
+            restorer.given_schematic("PTAND3_1")
+        with self.assertRaisesRegex(restorer.StudyError, "INV_1 is not a restored cell"):
+            restorer.given_schematic("INV_1=cells/INV_1/INV_1.cdl")
+        netlist = restorer.given_schematic("PTAND3_1=cells/PTAND3_1/PTAND3_1.cdl")["PTAND3_1"]
+        self.assertIn("XMREST abc abc_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt", netlist)
 
 
 class PrintedFiguresTest(unittest.TestCase):
@@ -128,61 +138,63 @@ class PrintedFiguresTest(unittest.TestCase):
             restorer.printed(self.lines, ["inverter_pa"], "case")
 
 
+def bench_on(session):
+    bench = restorer.Bench.__new__(restorer.Bench)
+    bench.corner = config.Corner("tt", "tt", 1.8, 25, "lib/x.lib")
+    bench.session = session
+    return bench
+
+
+class Printing:
+    """A session that answers each batch with the given lines and keeps the commands."""
+
+    def __init__(self, *answers):
+        self.answers = list(answers)
+        self.commands = []
+
+    def batch(self, commands, expected, where):
+        self.commands.append(commands)
+        return parse(self.answers.pop(0), expected, where)
+
+
 class GarbledOutputTest(unittest.TestCase):
     def test_garbled_value(self):
-        class Garbled:
-            def batch(self, commands, expected, where):
-                return parse(["value pass = 0.12", "value low = 0.1.2"], expected, where)
+        session = Printing(["value pass = 0.12", "value low = 0.1.2"])
+        with self.assertRaisesRegex(SimulationError, "tt PTNAND2_1 pull paths at 0.42 um: cannot read the value line"):
+            bench_on(session).fractions(restorer.RESTORED["PTNAND2_1"], 0.42)
 
-        bench = restorer.Bench.__new__(restorer.Bench)
-        bench.corner = config.Corner("tt", "tt", 1.8, 25, "lib/x.lib")
-        bench.session = Garbled()
-        with self.assertRaisesRegex(SimulationError, "tt pull paths at 0.42 um: cannot read the value line"):
-            bench.fractions(0.42)
-
-
-# A device of the square law, and gate voltages with one point saturated.
-K, VT, WIDTH, LENGTH, VDS = 100e-6, 0.45, 0.54, 0.15, 0.9
-GATES = [1.2, 1.4, 1.6, 1.8]
+    def test_missing_path(self):
+        session = Printing(["value pass = 0.12", "value b_low = 0.1"])
+        with self.assertRaises(SimulationError):
+            bench_on(session).fractions(restorer.RESTORED["PTAND3_1"], 0.42)
 
 
-def square_law(gates):
-    """Drain currents at VDS, linear where the overdrive reaches VDS and saturated below it."""
-    currents = []
-    for gate in gates:
-        overdrive = gate - VT
-        if overdrive >= VDS:
-            currents.append(K * WIDTH / LENGTH * (overdrive * VDS - VDS * VDS / 2))
-        else:
-            currents.append(K * WIDTH / LENGTH * overdrive * overdrive / 2)
-    return currents
+class FlipTest(unittest.TestCase):
+    """The flip's target and edge follow the cell's output: Y rises past 90 %, X falls past 10 %."""
+
+    def test_rise_short_of_its_target(self):
+        session = Printing(["value reached = -0.01"])
+        self.assertEqual(bench_on(session).flip(restorer.RESTORED["PTNAND2_1"], 0.42), float("inf"))
+        self.assertIn("let target = 0.9 * v(vdd)[0]", session.commands[0])
+        self.assertIn("let reached = (final - target)", session.commands[0])
+
+    def test_fall_short_of_its_target(self):
+        session = Printing(["value reached = -0.01"])
+        self.assertEqual(bench_on(session).flip(restorer.RESTORED["PTAND3_1"], 0.42), float("inf"))
+        self.assertIn("let target = 0.1 * v(vdd)[0]", session.commands[0])
+        self.assertIn("let reached = -(final - target)", session.commands[0])
+
+    def test_fall_timed(self):
+        session = Printing(["value reached = 0.17"], ["value flip = 2.5e-10"])
+        self.assertAlmostEqual(bench_on(session).flip(restorer.RESTORED["PTAND3_1"], 0.42), 0.25)
+        self.assertIn("meas tran flip trig v(in) val=$&half rise=1 targ v(x_flip) val=$&target fall=1",
+                      session.commands[1])
 
 
-class SquareLawTest(unittest.TestCase):
-    def test_fit_recovers_k_and_vt(self):
-        gates = GATES[1:]
-        fitted_k, fitted_vt = restorer.fit_square_law(gates, square_law(gates), VDS, WIDTH, LENGTH)
-        self.assertAlmostEqual(fitted_k, K, delta=1e-9)
-        self.assertAlmostEqual(fitted_vt, VT, places=6)
-
+class HandLimitTest(unittest.TestCase):
     def test_hand_limit_by_hand(self):
         # Equal k' and thresholds: the widths are equal.
         self.assertAlmostEqual(restorer.hand_limit(50e-6, 0.5, 50e-6, -0.5, 0.54, 1.8), 0.54)
-
-    def test_saturated_point_dropped(self):
-        # At 1.2 V the overdrive is 0.75 V, below Vds, so that point is saturated.
-        fitted_k, fitted_vt = restorer.fit_square_law(GATES, square_law(GATES), VDS, WIDTH, LENGTH)
-        self.assertAlmostEqual(fitted_k, K, delta=1e-9)
-        self.assertAlmostEqual(fitted_vt, VT, places=6)
-
-    def test_too_few_linear_points(self):
-        gates = [1.0, 1.1, 1.2, 1.4]
-        with self.assertRaisesRegex(restorer.StudyError, "linear-region points at Vt = 0.362 V: 1 of 4"):
-            restorer.fit_square_law(gates, square_law(gates), VDS, WIDTH, LENGTH)
-
-    def test_fit_needs_two_points(self):
-        with self.assertRaisesRegex(restorer.StudyError, "two points"):
-            restorer.fit_square_law([1.8], [1e-4], 0.9, 0.54, 0.15)
 
 
 class SimulationTest(unittest.TestCase):
@@ -204,7 +216,7 @@ class SimulationTest(unittest.TestCase):
         """Figures that the static-current bench prints at a corner, then those of commands run after it."""
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "static.sp"), "w") as handle:
-                handle.write(restorer.deck(corner, self.options, text(NETLIST), "static_current"))
+                handle.write(restorer.deck(corner, self.options, restorer.netlists(), "static_current"))
             session = Session(folder, os.path.join(folder, "static.log"))
             try:
                 session.batch(["source static.sp"], [], "source")
@@ -232,10 +244,11 @@ class SimulationTest(unittest.TestCase):
                                 f"{row[0]} {quoted_name} printed {value}, {DOCUMENT} quotes {expected}")
 
     def test_restored_state_agrees_with_an_operating_point(self):
-        figures = self.static_current(self.tt, ["restored_op_pa", "state11_pa"])
-        transient, operating = figures["state11_pa"], figures["restored_op_pa"]
-        self.assertLess(abs(math.log(transient / operating)), math.log(2),
-                        f"transient {transient:.3f} pA, operating point {operating:.3f} pA")
+        figures = self.static_current(self.tt, ["restored_op_pa", "state11_pa", "and_restored_op_pa",
+                                                "state_and111_pa"])
+        for transient, operating in (("state11_pa", "restored_op_pa"), ("state_and111_pa", "and_restored_op_pa")):
+            self.assertLess(abs(math.log(figures[transient] / figures[operating])), math.log(2),
+                            f"{transient} {figures[transient]:.3f} pA, {operating} {figures[operating]:.3f} pA")
 
     def test_state_01_counts_the_b_source(self):
         # B's source adds about a third at ss; a tenth is well above the printed figure's rounding.

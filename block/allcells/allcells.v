@@ -1,8 +1,8 @@
 // allcells: every row cell that exists, in a small block with real ports.
 // TAP and FILL_1 are placed by the flow.
-module allcells (a, b, s, o, p, q, r, t, u, v, w, x, y, z);
+module allcells (a, b, s, n, o, p, q, r, t, u, v, w, x, y, z);
     input a, b, s;
-    output o, p, q, r, t, u, v, w, x, y, z;
+    output n, o, p, q, r, t, u, v, w, x, y, z;
     wire a_n, a_p, b_n, b_p, one, s_n, w_n, y_n, zero;
 
     INV_1 a_invert (.A(a), .Y(a_n));
@@ -23,4 +23,5 @@ module allcells (a, b, s, o, p, q, r, t, u, v, w, x, y, z);
     CONB tie (.HI(one), .LO(zero));
     PTNAND2_1 r_nand (.A(one), .B(s), .Y(r));
     INV_1 o_invert (.A(zero), .Y(o));
+    PTAND3_1 n_and (.A(a_p), .B(b_n), .C(s_n), .X(n));
 endmodule

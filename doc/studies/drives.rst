@@ -101,8 +101,8 @@ are close to INV_2's.
 ``studies/probes/tie_pull_down.sp`` holds CONB's LO and INV_1's Y, with A
 high, at VDD/2 at ss (1.60 V, 100 C) on the extracted netlists. Both pull
 down 121.85 uA, as the same 0.54 um nfet with its gate at VDD should, and
-CONB's HI stays at 1.600 V meanwhile. The run was ``sh
-studies/probes/tie_pull_down.sh``, which gives the deck the kit that
+CONB's HI stays at 1.600 V meanwhile. The run was ``sh studies/probes/run.sh
+studies/probes/tie_pull_down.sp``, which gives the deck the kit that
 ``PDK_ROOT`` names, after ``make`` on this tree.
 
 CONB's leakage in the Liberty files is tens of attowatts and of either sign,

@@ -39,9 +39,9 @@ section of the architecture). No win is required, and every miss is printed.
    * - CONB
      - sky130_fd_sc_hd__conb_1
      - none, the outputs are constant
-
-The kit's and3_1 extracts as well, but the cell it would stand beside,
-PTAND3_1, is not drawn yet, so the study leaves it out.
+   * - PTAND3_1
+     - sky130_fd_sc_hd__and3_1
+     - X against X
 
 Method
 ------
@@ -49,8 +49,8 @@ Method
 Our netlists are ``build/extracted/CELL.spice`` from ``signoff extract
 signoff/atpex7t.toml``. The hd netlists come from the same command with the
 kit's cell names, ``signoff extract signoff/atpex7t.toml
-sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__mux2_1
-sky130_fd_sc_hd__xor3_1``, which writes them beside ours. The study checks
+sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 ...``, as ``make`` runs it
+for the eight hd cells of the pairs, which writes them beside ours. The study checks
 every netlist against its cell's ports before ngspice starts, and a missing
 or mismatched netlist stops it, so that no pair is ever skipped.
 
@@ -168,9 +168,10 @@ Results
 
 The tables are the output of ``make -j8 hd_comparison`` on the build of this
 tree by ``make -j8``, whose Liberty files equal the committed ones, on an
-8-core machine. In that run the four hd cells were extracted in 2 s, and the
-tt and ss sessions ran side by side in 57.2 s and 67.3 s of wall time
-(53.8 s and 63.6 s of CPU time). The word miss follows every ratio that
+8-core machine. In that run the eight hd cells were extracted in 3 s, and the
+tt and ss sessions ran side by side, beside the three characterisation
+sessions, in 43.4 s and 52.2 s of wall time (42.8 s and 51.4 s of CPU
+time). The word miss follows every ratio that
 misses.
 
 INV_1 against inv_1
@@ -415,6 +416,39 @@ Figure           Point          Unit  tt ours  tt hd  tt ratio    ss ours  ss hd
 Area                            um2   4.379    3.754  1.167 miss  4.379    3.754  1.167 miss
 ===============  =============  ====  =======  =====  ==========  =======  =====  ==========
 
+PTAND3_1 against and3_1
+~~~~~~~~~~~~~~~~~~~~~~~
+
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Figure           Point          Unit  tt ours  tt hd  tt ratio    ss ours  ss hd  ss ratio
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+Area                            um2   16.42    6.256  2.625 miss  16.42    6.256  2.625 miss
+Capacitance A    0.1 ns, 4 fF   fF    3.061    1.711  1.789       2.989    1.658  1.802
+Capacitance B    0.1 ns, 4 fF   fF    2.771    1.648  1.681       2.699    1.593  1.695
+Capacitance C    0.1 ns, 4 fF   fF    10.38    1.718  6.042       10.89    1.663  6.551
+Rise delay       0.1 ns, 4 fF   ps    517.6    171.1  3.025 miss  1409     291.2  4.838 miss
+Rise delay       0.1 ns, 16 fF  ps    636.0    265.1  2.399 miss  1584     425.3  3.724 miss
+Rise delay       0.5 ns, 4 fF   ps    624.0    226.2  2.758 miss  1522     363.1  4.193 miss
+Rise delay       0.5 ns, 16 fF  ps    742.3    321.1  2.312 miss  1698     496.9  3.416 miss
+Fall delay       0.1 ns, 4 fF   ps    315.0    193.0  1.632 miss  494.6    302.2  1.637 miss
+Fall delay       0.1 ns, 16 fF  ps    367.8    245.0  1.501 miss  575.1    382.0  1.505 miss
+Fall delay       0.5 ns, 4 fF   ps    422.4    304.6  1.386 miss  611.2    422.4  1.447 miss
+Fall delay       0.5 ns, 16 fF  ps    475.2    356.7  1.332 miss  691.6    502.0  1.378 miss
+Rise slew        0.1 ns, 4 fF   ps    163.1    114.1  1.429 miss  301.5    170.2  1.771 miss
+Rise slew        0.1 ns, 16 fF  ps    397.9    314.2  1.267 miss  569.2    439.3  1.296 miss
+Rise slew        0.5 ns, 4 fF   ps    163.8    119.3  1.373 miss  301.5    170.9  1.764 miss
+Rise slew        0.5 ns, 16 fF  ps    397.9    316.9  1.256 miss  569.2    439.7  1.294 miss
+Fall slew        0.1 ns, 4 fF   ps    63.44    72.75  0.872       96.90    112.6  0.861
+Fall slew        0.1 ns, 16 fF  ps    162.2    151.7  1.069 miss  250.6    235.6  1.064 miss
+Fall slew        0.5 ns, 4 fF   ps    63.51    73.16  0.868       96.96    112.7  0.860
+Fall slew        0.5 ns, 16 fF  ps    162.1    152.0  1.067 miss  250.6    235.7  1.063 miss
+Energy a cycle   0.1 ns, 4 fF   fJ    59.65    36.20  1.648 miss  49.37    28.42  1.738 miss
+Energy a cycle   0.1 ns, 16 fF  fJ    98.71    75.97  1.299 miss  80.22    60.42  1.328 miss
+Energy a cycle   0.5 ns, 4 fF   fJ    59.30    35.60  1.666 miss  48.95    28.50  1.718 miss
+Energy a cycle   0.5 ns, 16 fF  fJ    98.35    75.16  1.309 miss  79.73    59.81  1.333 miss
+Mean leakage                    pW    8.809    3.944  2.233 miss  21.58    6.776  3.185 miss
+===============  =============  ====  =======  =====  ==========  =======  =====  ==========
+
 Of the 22 judged figures of each timed pair and corner, the misses fall as
 follows.
 
@@ -461,6 +495,10 @@ follows.
      - 1
      - 1
      - area, its only judged figure
+   * - PTAND3_1 against and3_1
+     - 20
+     - 20
+     - every figure but the fall slews at 4 fF
 
 INV_1 is slower than inv_1 at every point, because its devices are
 narrower (a 0.77 um hvt pfet and a 0.54 um nfet against 1.00 um and
@@ -469,7 +507,10 @@ PTNAND2_1's output falls through the pass nfet and the restorer, as
 ``doc/characterisation.rst`` explains, which makes it the furthest from
 its hd cell. TGMUX2_1's output falls faster than mux2_1's at every point.
 DCVSLSUM_1's largest misses against xor3_1 are its rise slew, its fall
-delay and its cycle energy, which includes the load on S_N.
+delay and its cycle energy, which includes the load on S_N. PTAND3_1's
+output rises only when abc, climbing through two pass stages, crosses the
+switching level of its inner inverter, which makes its rise delay three
+times and3_1's at tt and nearly five times at ss (``doc/studies/ptand3.rst``).
 
 Tests
 -----

@@ -140,9 +140,11 @@ Driver study
 each CI corner. For every cell with pass inputs it builds one netlist of
 paths, times each path in OpenSTA on the corner's committed Liberty and
 simulates the same paths in ngspice on the extracted cells, with a 0.1 ns
-input ramp and a 4 fF load on the output. Since the redraw the only pass
-input of the library is PTNAND2_1's B, so the bench names PTNAND2_1, and the
-study stops with an error when no cell of the table has a pass input.
+input ramp and a 4 fF load on the output. Since the redraw the pass inputs
+of the library are PTNAND2_1's B and PTAND3_1's C. The bench names
+PTNAND2_1, whose netlist sign-off hands over, and takes PTAND3_1's from
+``build/extracted``. The study stops with an error when no cell of the table
+has a pass input.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +178,8 @@ Results
 -------
 
 The bench figures are those of ``signoff run signoff/atpex7t.toml`` on this
-tree.
+tree. PTAND3_1's worst path sets ``error_pct`` at every corner, and
+PTNAND2_1's worst path is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -184,18 +187,22 @@ tree.
    * - Corner
      - error_pct
      - Worst path
+     - PTNAND2_1's worst path
    * - tt
-     - 2.96
-     - B to Y of PTNAND2_1 with A high, input rising: OpenSTA 182.6 ps,
-       ngspice 177.3 ps
+     - 7.52
+     - B to X of PTAND3_1 with A high and C held high, input rising:
+       OpenSTA 517.7 ps, ngspice 559.8 ps
+     - B to Y with A high, input rising, 3.00 %
    * - ss
-     - 3.47
-     - B to Y of PTNAND2_1 with A high, input rising: OpenSTA 265.7 ps,
-       ngspice 275.2 ps
+     - 4.33
+     - B to X of PTAND3_1 with A high and C held high, input rising:
+       OpenSTA 1403.4 ps, ngspice 1466.9 ps
+     - B to Y with A high, input rising, 3.45 %
    * - fs
-     - 1.24
-     - A to Y of PTNAND2_1 with B high, input rising: OpenSTA 952.3 ps,
-       ngspice 964.3 ps
+     - 3.09
+     - B to X of PTAND3_1 with A high and C held high, input rising:
+       OpenSTA 1325.2 ps, ngspice 1367.5 ps
+     - A to Y with B high, input rising, 1.54 %
 
 The bench no longer times a select path, so the gate-path method ran once by
 hand on each drawing, with S switching and INV_1 holding A0 and A1: ``python3

@@ -61,12 +61,16 @@ Benches
 -------
 
 Sign-off runs both benches at every CI corner on the extracted netlists.
+They hold PTAND3_1's restorer too (``doc/studies/ptand3.rst``), and each
+figure that a locked row judges is the worse of the two cells.
 
 ``benches/restorer.sp`` holds Y low with a source and lets one pull path at
 a time fight the restorer at an operating point: MPASS with B pulled low by
-the extracted INV_1, and MLOW alone. Its figure ``x_fraction`` is the higher
-x over VDD. In a transient A is high, B's INV_1 driver pulls B low, and
-``flip_ns`` runs from the driver's input edge to Y past 90 % of VDD.
+the extracted INV_1, and MLOW alone. PTNAND2_1's ``pass_fraction`` and
+``low_fraction`` are x over VDD on each. In a transient A is high, B's INV_1
+driver pulls B low, and ``nand_flip_ns`` runs from the driver's input edge
+to Y past 90 % of VDD. The figures ``x_fraction`` and ``flip_ns`` take the
+worst of both cells.
 
 ``benches/static_current.sp`` holds four PTNAND2_1 instances, one for each
 input state, each with its own supply and input sources. The inputs that are
@@ -77,23 +81,24 @@ low and B high, current flows from B's source into MPASS's diffusion, so a
 count of the supply alone misses part of that state's current. The two INV_1
 instances, input low and input high, are counted alike. The bench prints
 each state's current, and its figure ``ratio`` is the worst state's current
-over the mean of INV_1's two states in the same deck. It also prints
+of either cell over the mean of INV_1's two states in the same deck. It also prints
 ``restored_op_pa``, the current of the state with A and B high at an
 operating point, counted in the same way. A transient is needed because at
 an operating point the pass nfet's subthreshold current lifts x to VDD and
 hides a missing restorer.
 
-The figures below are those of ``signoff run signoff/atpex7t.toml --only
-spec,faults`` on the build of this tree. The x levels come from the flip
-transient before and after B falls.
+The figures below are PTNAND2_1's own, from ``signoff run
+signoff/atpex7t.toml`` on the build of this tree. The ratio is its worst
+state over INV_1, and the x levels come from the flip transient before and
+after B falls.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - x_fraction (limit 0.5)
-     - flip_ns (limit 1.0)
-     - ratio (limit 10)
+     - Higher of pass_fraction and low_fraction (limit 0.5)
+     - nand_flip_ns (limit 1.0)
+     - Worst state over INV_1 (limit 10)
      - x high and low (V)
    * - tt, 1.80 V, 25 C
      - 0.121
@@ -115,15 +120,17 @@ In every case the path through MPASS and the INV_1 driver is the worse one.
 The worst static-current state is A high and B low at tt and fs, and A low
 and B high at ss. ``ptnand2_no_restorer`` in ``tests/faults/`` deletes MREST
 from the generator and the schematic, and sign-off's ``faults`` check catches
-it through the static-current row, with a ratio of 305,163 at fs.
+it through the static-current row, with a ratio of 305,820 at fs.
 
 Studies
 -------
 
-``studies/restorer.py`` works on copies of ``build/extracted/PTNAND2_1.spice``.
-It finds MREST by its terminals, sets its width (scaling its drain and
-source areas and perimeters as for one finger) or deletes it, and runs the
-benches' own circuits in one ngspice session per corner. sf (fast n, slow p
+``studies/restorer.py`` works on copies of ``build/extracted/PTNAND2_1.spice``
+and, for range and static, of PTAND3_1's netlist (``doc/studies/ptand3.rst``).
+It finds MREST by its terminals (``char/devices.py``), sets its width
+(scaling its drain and source areas and perimeters as for one finger) or
+deletes it, and runs the benches' own circuits in one ngspice session per
+corner. sf (fast n, slow p
 as measured) is taken at 1.80 V and 25 C as the plan's corner table gives
 it.
 
@@ -131,7 +138,8 @@ Width range
 ~~~~~~~~~~~
 
 ``python3 studies/restorer.py range`` sweeps MREST from 0.42 um in 0.05 um
-steps and reports the widest width before either restorer row fails.
+steps and reports the widest width before either restorer row fails. The
+table gives PTNAND2_1's part of its output on the build of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +234,8 @@ Static current with and without the restorer
 netlist as extracted and on a copy without MREST, and reads the figures that
 the bench prints. Currents are the worst state's, INV_1's is the mean of its
 two states, and x is the level with A and B high at the end of the run. The
-table below is the output of that command on the build of this tree. Its
-ratio with MREST is the bench's ``ratio`` in the Benches table.
+table below is PTNAND2_1's part of the output of that command on the build
+of this tree. Its ratio with MREST is PTNAND2_1's in the Benches table.
 
 .. list-table::
    :header-rows: 1
@@ -240,24 +248,25 @@ ratio with MREST is the bench's ``ratio`` in the Benches table.
      - x with and without (V)
    * - tt
      - 4.58
-     - 8,252
+     - 8,284
      - 0.767
-     - 10,760
+     - 10,801
      - 1.800 and 1.298
    * - ss
      - 8.00
-     - 12,075
+     - 12,106
      - 2.394
-     - 5,043
+     - 5,056
      - 1.600 and 1.155
    * - fs
      - 5.27
-     - 261,594
+     - 262,123
      - 0.851
-     - 307,533
+     - 308,155
      - 1.800 and 1.215
 
 The restored state's transient current, ``state11_pa``, agrees with
-``restored_op_pa`` within a factor of 2, which ``tests/test_restorer_study.py``
+``restored_op_pa`` within a factor of 2, and PTAND3_1's ``state_and111_pa``
+agrees with ``and_restored_op_pa`` alike, which ``tests/test_restorer_study.py``
 checks at tt on the figures that the bench prints. The same file checks at ss
 that the state with A low and B high counts more than its supply's current.

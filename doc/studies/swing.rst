@@ -22,7 +22,8 @@ to the port as the port's name with a trailing underscore, as FILL_1's
 these out. The generators label nodes with ``draw::net_label``, and the
 study finds exactly those: x and a_n in PTNAND2_1, a0_n, a1_n, s_n and m
 in TGMUX2_1, a_n, b_n, b_buf, m1, p, p_n, c_n, c_buf and m2 in TGSUM3_1,
-and q, q_n, x0 and y0 in DCVSLSUM_1, with that cell's x1 and y1 (Results). A cell with no labelled node contributes its outputs, and TAP
+and q, q_n, x0 and y0 in DCVSLSUM_1, with that cell's x1 and y1 (Results), and a_n, b_n,
+bc, abc and abc_n in PTAND3_1. A cell with no labelled node contributes its outputs, and TAP
 and FILL_1, which have neither, contribute no row.
 
 Each corner runs one ngspice session, with the corner's model section, its
@@ -140,24 +141,58 @@ DCVSLSUM_1  S      output  fs      0.0000       0.00   1.8000       100.00  full
 DCVSLSUM_1  S_N    output  tt      0.0000       0.00   1.8000       100.00  full
 DCVSLSUM_1  S_N    output  ss      0.0000       0.00   1.6000       100.00  full
 DCVSLSUM_1  S_N    output  fs      0.0000       0.00   1.8000       100.00  full
+INV_2       Y      output  tt      0.0000       0.00   1.8000       100.00  full
+INV_2       Y      output  ss      0.0000       0.00   1.6000       100.00  full
+INV_2       Y      output  fs      0.0000       0.00   1.8000       100.00  full
+BUF_2       a_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+BUF_2       a_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+BUF_2       a_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+BUF_2       X      output  tt      0.0000       0.00   1.8000       100.00  full
+BUF_2       X      output  ss      0.0000       0.00   1.6000       100.00  full
+BUF_2       X      output  fs      0.0000       0.00   1.8000       100.00  full
+CONB        HI     output  tt      never low    -      1.8000       100.00  full
+CONB        HI     output  ss      never low    -      1.6000       100.00  full
+CONB        HI     output  fs      never low    -      1.8000       100.00  full
+CONB        LO     output  tt      0.0000       0.00   never high   -       full
+CONB        LO     output  ss      -0.0000      -0.00  never high   -       full
+CONB        LO     output  fs      -0.0000      -0.00  never high   -       full
+PTAND3_1    a_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    a_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+PTAND3_1    a_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    abc    inner   tt      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    abc    inner   ss      0.0000       0.00   1.6000       100.00  full
+PTAND3_1    abc    inner   fs      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    abc_n  inner   tt      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    abc_n  inner   ss      0.0000       0.00   1.6000       100.00  full
+PTAND3_1    abc_n  inner   fs      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    b_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    b_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+PTAND3_1    b_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    bc     inner   tt      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    bc     inner   ss      0.0000       0.00   1.6000       100.00  full
+PTAND3_1    bc     inner   fs      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    X      output  tt      0.0000       0.00   1.8000       100.00  full
+PTAND3_1    X      output  ss      0.0000       0.00   1.6000       100.00  full
+PTAND3_1    X      output  fs      0.0000       0.00   1.8000       100.00  full
 ==========  =====  ======  ======  ===========  =====  ===========  ======  =======
 
-PTNAND2_1's restorer lifts x to VDD, and the transmission gates of TGMUX2_1
-and TGSUM3_1 pass both levels onto m, m1 and m2. In DCVSLSUM_1 the loads
+PTNAND2_1's restorer lifts x to VDD and PTAND3_1's lifts abc, the
+transmission gates of TGMUX2_1 and TGSUM3_1 pass both levels onto m, m1 and
+m2, and PTAND3_1's first-stage transmission gate passes both onto bc. In DCVSLSUM_1 the loads
 pull q and q_n to VDD, while the tree's inner nodes x0, x1, y0 and y1 are
 charged through nfets only and stop a threshold short of VDD, 56 % to 63 %
 of it. They are the only reduced swings of the library. Each of them drives
 a diffusion of the tree and no gate, so no stage conducts in both devices
 because of it. x1 and y1 carry no label in the layout, and the study finds
 them because ``signoff extract`` names them after the schematic. Each corner
-took 4.0 to 4.8 s of wall time.
+took 5.5 to 6.8 s of wall time.
 
 Hand calculation
 ----------------
 
 The hand calculation takes a node that a single nfet pulls high with
 nothing to restore it, PTNAND2_1's x with its restorer MREST removed from a
-copy of the netlist (``remove_restorer`` of ``studies/restorer.py``).
+copy of the netlist (``remove_restorer`` of ``char/devices.py``).
 With A and B high, MPASS charges x from B, and x stops near VDD less MPASS's
 threshold. The study's own transient gives x at the end of the vector A = 1,
 B = 1, which follows A = 0, B = 1, where MLOW holds x low.

@@ -2,7 +2,7 @@
 * Each output is held at VDD/2 by a source while the cell pulls it low, and
 * the source's current is the pull-down's current there.  CONB's HI stays
 * high, since its pfet is on while LO is at VDD/2.
-* Run from the project's root after make: sh studies/probes/tie_pull_down.sh
+* Run from the project's root after make: sh studies/probes/run.sh studies/probes/tie_pull_down.sp
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include build/extracted/CONB.spice
 .include build/extracted/INV_1.spice

@@ -39,6 +39,7 @@ sign-off runs DRC and LVS on its GDS.
 | INV_2 | Y = !A, INV_1's devices in two fingers (`doc/studies/drives.rst`) | 4 | 4.3792 |
 | BUF_2 | X = A, INV_1's pair driving two fingers of it (`doc/studies/drives.rst`) | 6 | 6.5688 |
 | CONB | HI = 1 and LO = 0 through a pfet and an nfet, each gated by the other's output, a tie cell (`doc/studies/drives.rst`) | 4 | 4.3792 |
+| PTAND3_1 | X = A & B & C, a nested pass network with a transmission gate in its first stage, a level restorer and two output inverters (`doc/studies/ptand3.rst`) | 15 | 16.422 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 |
 | FILL_1 | rails, wells and implants | 1 | 1.0948 |
 
