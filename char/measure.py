@@ -99,10 +99,15 @@ class Bench:
         return [f"alter @vp_{pin}[pwl] = [ 0 {self.level(bit):g} 1 {self.level(bit):g} ]"
                 for pin, bit in state.items()]
 
-    def power(self):
-        """A `let` of the power that the supplies give, W."""
+    def power(self, held=None):
+        """A `let` of the power that the supplies and the inputs `held` high give, W.
+
+        A source that holds an input high pays for what a pass input draws,
+        which no other cell's figure carries, so it counts as a supply does.
+        """
         terms = [f"{self.vdd:g}*i(vs_{port})" for port in self.cell.supplies()
                  if config.SUPPLIES[port] == "vdd"]
+        terms += [f"{self.vdd:g}*i(vp_{pin})" for pin, bit in sorted((held or {}).items()) if bit]
         return f"let supply = -({' + '.join(terms) or '0'})"
 
     def leakage(self, session):
@@ -141,7 +146,8 @@ class Bench:
         drives in some states, runs each edge in a transient of its own from
         the operating point of its first state, since the wait before the
         second edge would otherwise change its delay.  Returns for each edge
-        (up, down) the input's charge and the supplies' energy less leakage,
+        (up, down) the input's charge and the energy of the supplies and the
+        held inputs less leakage,
         and under "outputs" the delay and transition of the output of each of
         `arcs`, all of which `pin` drives.
         """
@@ -190,7 +196,8 @@ class Bench:
                 commands.append(self.ramps(pin, levels, slew, starts))
             for output, load in loads.items():
                 commands.append(f"alter cl_{output} = {load * 1e-12:.6g}")
-            commands += [f"tran {step:.4g}n {stop + step:.6g}n 0 {limit:.4g}n", self.power()]
+            held = {pin: bit for pin, bit in before.items() if pin not in moving}
+            commands += [f"tran {step:.4g}n {stop + step:.6g}n 0 {limit:.4g}n", self.power(held)]
             checks = []
             for (edge, state), start in zip(run, starts):
                 end = start + slew + settle
@@ -370,8 +377,10 @@ class Characteriser:
 
         Arcs of one input from the same side states are the same edges seen at
         different outputs, so they share each transient, with every one of
-        their outputs at the grid load.  A dual-rail partner's arcs are the
-        same edges again from the other rail, so their tables are copied.
+        their outputs at the grid load, and each takes an equal share of an
+        edge's energy, which OpenSTA would otherwise count once for each
+        output.  A dual-rail partner's arcs are the same edges again from the
+        other rail, so their tables are copied.
         """
         energy = {}
         measured = {}
@@ -412,7 +421,7 @@ class Characteriser:
                                 grids[arc.output][f"cell_{kind}"][i][j] = output["delay"]
                                 grids[arc.output][f"{kind}_transition"][i][j] = output["transition"]
                                 energy.setdefault((arc.pin, arc.output, kind), {}).setdefault(
-                                    (i, j), []).append(edge["energy"])
+                                    (i, j), []).append(edge["energy"] / len(group))
                 for arc in group:
                     values[arc.output].append(grids[arc.output])
             for arc in group:

@@ -93,9 +93,11 @@ input in the tables is such a ramp. Units are ns, pF, pJ, nW and V.
        The cell's figure is the mean. The operating point must put each output
        within 10 % of VDD of the level the function gives.
    * - Internal energy
-     - Energy from VPWR and VPB over each edge, less the settled power over
-       the same time, less the C VDD\ :sup:`2` of each load that the edge
-       charges. Each table point is the mean over the arc's side states.
+     - Energy from VPWR, VPB and every input source held high over each
+       edge, less the settled power over the same time, less the C
+       VDD\ :sup:`2` of each load that the edge charges. An edge that moves
+       several outputs is shared equally between their groups. Each table
+       point is the mean over the arc's side states.
    * - Input energy
      - The same energy for an input that toggles from a state in which no
        output moves, at each grid slew with the outputs at the smallest
@@ -311,6 +313,67 @@ states, its select has an arc of each sense, and its inputs have six states
 in which no output moves, each measured at every grid slew. TGSUM3_1 has six
 arcs of two side states each. The CI log prints each cell's time and each
 corner's wall and CPU time.
+
+Power accounting
+----------------
+
+Energy is counted once for each event and from every source that pays for
+it. A pass input held high by its driver feeds the pass network while
+another input toggles, and that driver does not switch, so no other group of
+the library carries the energy. The characteriser therefore counts each
+input source held high beside VPWR and VPB, and leakage already counts every
+source. An input that moves pays only for its own pin's charge, which the
+driver's switching power holds. An edge that moves several outputs, as in
+DCVSLSUM_1, is shared equally between their ``internal_power`` groups,
+because OpenSTA counts each output's group. A one-off run of OpenSTA 3.1.0,
+not kept in the project, on a copy of DCVSLSUM_1's tt group with all six
+inputs toggling gave the same internal power with
+``equal_or_opposite_output`` in every output group as without it, and half
+of it with every table halved, so the attribute is no way out.
+
+``studies/power_accounting.py`` checks both rules against ngspice. It builds
+two netlists from one description each, as Verilog for OpenSTA and as SPICE
+for ngspice on the extracted cells: DCVSLSUM_1 with its complements from
+INV_1s, B high and C low, and PTNAND2_1 with B held high by an INV_1 whose
+input is low. A toggles every 5 ns with 0.1 ns ramps and every output
+carries 4 fF. OpenSTA's total from ``report_power`` on the tt Liberty is set
+beside the mean power that ngspice draws from VDD and every input source
+over four cycles after one. ``tests/test_power_accounting.py`` requires both
+within 15 %, and that the Liberty as it was before this accounting
+(``tests/cases/power_before_tt.lib``, its three cells) fails on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - ngspice (uW)
+     - OpenSTA before (uW)
+     - OpenSTA after (uW)
+     - Ratio before
+     - Ratio after
+   * - DCVSLSUM_1 with complements
+     - 16.15
+     - 29.59
+     - 16.64
+     - 1.832
+     - 1.030
+   * - PTNAND2_1 with B held
+     - 5.20
+     - 4.16
+     - 5.14
+     - 0.800
+     - 0.989
+
+The figures are the output of ``python3 studies/power_accounting.py`` with
+``--liberty tests/cases/power_before_tt.lib`` and without it, on the build
+of this tree. The study took 2 s.
+
+Sign-off's ``arcs`` check sets each output pin's rise plus fall energy
+beside what the supplies give in its own run. It passed DCVSLSUM_1 with the
+whole edge under each output and passes it with half, and it reads
+PTNAND2_1's Y at tt as 36.65 fJ in the Liberty against 27 fJ from the
+supplies alone, since B's source is not among them. The study above stands
+in for it on both rules.
 
 Pass-input capacitance
 ----------------------

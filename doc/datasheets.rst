@@ -49,10 +49,15 @@ for tt and ss, and the LEFs are the committed ones too, so that a page
 describes the views a user of the commit receives. The worst arc is the
 timing arc whose larger of ``cell_rise`` and ``cell_fall`` is greatest at
 0.1 ns and 4 fF, chosen at each corner, and the page names it. Switching
-energy is the sum of the rise and fall internal energy of the worst arc's
-``internal_power`` group at 0.1 ns and 4 fF, without the load's C V\
-:sup:`2`. Leakage is ``cell_leakage_power``, the mean over the legal input
-states. Table values are interpolated with ``Table.lookup`` of
+energy is the sum of the rise and fall internal energy of the
+``internal_power`` groups from the worst arc's input to every output that
+it moves, at 0.1 ns and 4 fF, without the loads' C V\ :sup:`2`. For a cell
+with one output that is the worst arc's own group, and for DCVSLSUM_1 the
+two groups that share each edge. The comparison's switching energy is the
+same figure: the study's cycle energy, less one C V\ :sup:`2` at 4 fF and
+the tt VDD for each output of ours and for hd's timed output, and the ratio
+and miss are taken again from what remains. Leakage is
+``cell_leakage_power``, the mean over the legal input states. Table values are interpolated with ``Table.lookup`` of
 ``char/tables.py``. The worst delay of the comparison is whichever of the
 rows ``delay_rise`` and ``delay_fall`` has the larger figure of ours.
 
@@ -86,5 +91,7 @@ holds two. It also stops on a Liberty file in other units, a LEF whose width
 is not whole sites, and a KLayout run that draws no picture.
 ``tests/test_datasheets.py`` builds every page into a temporary folder from
 ``tests/cases/comparison_made_up.csv``, whose figures are made up, and checks
-the page count, a printed input capacitance against the tt Liberty, and
-these failures.
+the page count, a printed input capacitance and switching energy (INV_1 and
+DCVSLSUM_1) against the tt Liberty, the energy ratio without the loads, a
+cycle energy that leaves nothing once the loads are taken out, and these
+failures.

@@ -365,3 +365,61 @@ reading of the code. The others are recorded here as their parts are built.
        ``SimulationTest.test_wide_fingers_fail_at_the_shipped_width`` in
        ``tests/test_dcvsl_load.py``, on a netlist with two 0.6 um fingers a
        load (``tests/cases/DCVSLSUM_1_two_finger_load.spice``).
+
+Fourth review
+-------------
+
+A second calculation of the figures that sign-off does not simulate again,
+on the built tree at commit 2550256, found the energy faults E1 to E3, and a
+random fault draw found M2. The rows below are covered by the power
+accounting of ``doc/characterisation.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - DCVSLSUM_1's Liberty held each edge's whole energy under S and under
+       S_N, so OpenSTA's ``report_power`` counted each event twice.
+     - An edge that moves several outputs is shared equally between their
+       groups. OpenSTA ignores ``equal_or_opposite_output``, so the
+       attribute is not used.
+     - ``tests/test_power_accounting.py`` (DCVSLSUM_1 with its complements,
+       OpenSTA 1.832 times ngspice before and 1.030 after),
+       ``test_edge_energy_split_between_outputs`` in
+       ``tests/test_partner_arcs.py``.
+   * - E2
+     - medium
+     - PTNAND2_1 with B held high drew energy from B's source while A
+       toggled, and no Liberty group carried it.
+     - Each input source held high counts beside VPWR and VPB in every edge's
+       energy, for arcs and input groups alike, and so in the hd comparison.
+     - ``tests/test_power_accounting.py`` (PTNAND2_1 with B held by INV_1,
+       0.800 before and 0.989 after), ``PowerTest`` in
+       ``tests/test_characteriser.py``.
+   * - E3
+     - low
+     - The datasheet's energy ratio against hd kept the load's C
+       VDD\ :sup:`2` while the page's own figure left it out (PTNAND2_1
+       showed 1.79 where its definition gave 2.81).
+     - The ratio takes the loads out of both cells' cycle energy, one for
+       each output, and the page sums the groups of every output the worst
+       arc's input moves.
+     - ``test_energy_ratio_without_the_loads``, ``EnergyTest`` and
+       ``test_energy_as_in_liberty`` in ``tests/test_datasheets.py``.
+   * - M2
+     - low
+     - A random fault draw (20 mutants, 16 caught) left a factor of 1000 in
+       the datasheet's energy, a Liberty reader edge and a characteriser
+       step caught only by a later crash.
+     - Tests for each.
+     - ``test_energy_as_in_liberty`` (the printed energy equals the Liberty's
+       rise plus fall power), ``test_last_statement_without_semicolon`` in
+       ``tests/test_views.py``, and ``CellStepTest`` in
+       ``tests/test_characteriser.py`` (INV_1's pin A, none for CONB).

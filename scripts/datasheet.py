@@ -116,8 +116,27 @@ def at_point(row):
             and math.isclose(row["slew_ns"], SLEW_NS) and math.isclose(row["load_fF"], LOAD_FF))
 
 
-def comparison(rows, cell, source):
-    """The hd cell and the tt rows of area, worst delay, energy and leakage for one cell."""
+def internal_energy(row, outputs, vdd, source):
+    """A cycle energy row of the comparison with each load's C V^2 taken out of both cells, as the page counts.
+
+    The comparison study's cycle takes in the C V^2 of every output's load,
+    `outputs` of ours and the one timed output of the hd cell.
+    """
+    load = row["load_fF"] * vdd ** 2
+    ours, hd = row["ours"] - outputs * load, row["hd"] - load
+    if ours <= 0 or hd <= 0:
+        raise DatasheetError(f"{source}: {row['cell']}'s cycle energy at {row['load_fF']:g} fF leaves"
+                             f" {ours:.4g} fJ against hd's {hd:.4g} fJ without the loads' C V^2")
+    ratio = ours / hd
+    return dict(row, ours=ours, hd=hd, ratio=ratio, miss="yes" if ratio > 1 else "no")
+
+
+def comparison(rows, cell, source, outputs=1, vdd=None):
+    """The hd cell and the tt rows of area, worst delay, energy and leakage for one cell.
+
+    The energy row is the internal energy, with `outputs` loads of our cell
+    at `vdd` taken out (internal_energy).
+    """
     own = [row for row in rows if row["cell"] == cell and row["corner"] == "tt"]
     if not own:
         raise DatasheetError(f"{source} has no tt row for {cell}")
@@ -138,7 +157,7 @@ def comparison(rows, cell, source):
     delay = max(rise, fall, key=lambda row: row["ours"])
     return hd_cells[0], [("Area", one("area", False)),
                          (f"Worst delay ({delay['figure'].split('_')[1]})", delay),
-                         ("Switching energy", one("energy", True)),
+                         ("Switching energy", internal_energy(one("energy", True), outputs, vdd, source)),
                          ("Leakage", one("leakage", False))]
 
 
@@ -228,6 +247,12 @@ def constant(cell):
                for pin in cell.find("pin") if pin.attributes.get("direction") == "output")
 
 
+def moving_outputs(cell):
+    """The output pins of a Liberty cell whose function is no constant."""
+    return [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"
+            and attribute(pin, "function").strip('"') not in ("0", "1")]
+
+
 def corner_figures(name, library):
     """The worst arc's curves, the leakage and the switching energy of one cell at one corner."""
     cell = library.one("cell", name)
@@ -240,13 +265,18 @@ def corner_figures(name, library):
     fall = lookup_table(timing.one("cell_fall"), library)
     row = min(range(len(rise.slews)), key=lambda index: abs(rise.slews[index] - SLEW_NS))
 
-    # Switching energy is the internal energy of one rise and one fall, the load's C V^2 left out.
-    groups = [group for group in output.find("internal_power") if group.attributes.get("related_pin") == related]
-    if len(groups) != 1:
-        raise DatasheetError(f"{name}: {len(groups)} internal_power groups from {related} to"
-                             f" {output.arguments[0]}, not one")
-    energy = sum(lookup_table(groups[0].one(kind), library).lookup(SLEW_NS, LOAD_FF / 1000)
-                 for kind in ("rise_power", "fall_power"))
+    # Switching energy is the internal energy of one rise and one fall of the
+    # worst arc's input over every output that it moves, the loads' C V^2 left out.
+    energy = 0.0
+    for pin in moving_outputs(cell):
+        groups = [group for group in pin.find("internal_power") if group.attributes.get("related_pin") == related]
+        if len(groups) > 1:
+            raise DatasheetError(f"{name}: {len(groups)} internal_power groups from {related} to"
+                                 f" {pin.arguments[0]}, not one")
+        energy += sum(lookup_table(group.one(kind), library).lookup(SLEW_NS, LOAD_FF / 1000)
+                      for group in groups for kind in ("rise_power", "fall_power"))
+    if energy == 0.0:
+        raise DatasheetError(f"{name}: no internal_power group from {related}")
 
     sense = attribute(timing, "timing_sense").replace("_", " ")
     return {"arc": f"{related} to {output.arguments[0]}, {sense}",
@@ -355,9 +385,10 @@ def page(name, cell, size, sites, figures, pins, hd_cell, compared, png, sources
                                         for corner in (tt, ss)))]
     power_bottom = table(figure, middle, 0.72, [0.21, 0.08, 0.08], rows)
     figure.text(middle, power_bottom, "Switching energy is the internal energy of one rise and\n"
-                f"one fall of the worst arc at {SLEW_NS:g} ns and {LOAD_FF:g} fF, without the\n"
-                "load's C V2. Leakage is the mean over the legal input states.", fontsize=7.5, va="top")
-    power_bottom -= 0.045
+                f"one fall of the worst arc's input at {SLEW_NS:g} ns and {LOAD_FF:g} fF, over every\n"
+                "output that it moves, without the loads' C V2. Leakage is\n"
+                "the mean over the legal input states.", fontsize=7.5, va="top")
+    power_bottom -= 0.06
 
     # Delay against load
     top = min(pins_bottom, power_bottom) - 0.02
@@ -397,9 +428,13 @@ def datasheet(name, table_cells, comparison_rows, arguments):
     cell = table_cells[name]
     if not cell.pins:
         raise DatasheetError(f"{name} has no pins, so it gets no datasheet")
-    hd_cell, compared = comparison(comparison_rows, name, arguments.comparison)
-
     corners, _ = config.load(arguments.config)
+    if "tt" not in corners:
+        raise DatasheetError(f"{arguments.config} names no tt corner")
+    moving = [pin for pin, direction in cell.pins.items()
+              if direction == "output" and cell.functions[pin] not in ("0", "1")]
+    hd_cell, compared = comparison(comparison_rows, name, arguments.comparison, len(moving), corners["tt"].vdd)
+
     libraries = {}
     for corner in CORNERS:
         if corner not in corners:

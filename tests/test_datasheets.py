@@ -72,6 +72,45 @@ class PageTest(unittest.TestCase):
         self.assertIn(f"({printed}) Tj".encode(), text)
 
 
+    def test_energy_as_in_liberty(self):
+        # The printed figure is the rise plus fall power of every moving output from the worst arc's input, in fJ.
+        with open(TT_LIBERTY) as handle:
+            library = liberty.read(handle.read(), TT_LIBERTY)
+        for name, outputs in (("INV_1", ["Y"]), ("DCVSLSUM_1", ["S", "S_N"])):
+            cell = library.one("cell", name)
+            _, _, timing = datasheet.worst_arc(cell, library)
+            related = timing.attributes["related_pin"]
+            energy = 0.0
+            for output in outputs:
+                (group,) = [group for group in cell.one("pin", output).find("internal_power")
+                            if group.attributes["related_pin"] == related]
+                energy += sum(datasheet.lookup_table(group.one(kind), library).lookup(0.1, 0.004)
+                              for kind in ("rise_power", "fall_power"))
+            text = content(read(os.path.join(self.folder.name, f"{name}.pdf")))
+            self.assertIn(f"({energy * 1000:.4g}) Tj".encode(), text, name)
+
+    def test_energy_ratio_without_the_loads(self):
+        # Made-up internal energies: INV_1 5.5 against 4.8 fJ, DCVSLSUM_1 11.0 against 4.8 fJ with two loads.
+        for name, ratio in (("INV_1", "1.15"), ("DCVSLSUM_1", "2.29")):
+            text = content(read(os.path.join(self.folder.name, f"{name}.pdf")))
+            self.assertIn(f"({ratio}) Tj".encode(), text, name)
+
+
+class EnergyTest(unittest.TestCase):
+    ROW = {"cell": "DCVSLSUM_1", "load_fF": 4.0, "ours": 36.92, "hd": 17.76, "ratio": 2.079, "miss": "yes"}
+
+    def test_loads_taken_out(self):
+        row = datasheet.internal_energy(self.ROW, 2, 1.8, "case")
+        self.assertAlmostEqual(row["ours"], 11.0)
+        self.assertAlmostEqual(row["hd"], 4.8)
+        self.assertAlmostEqual(row["ratio"], 11.0 / 4.8)
+        self.assertEqual(row["miss"], "yes")
+
+    def test_nothing_left(self):
+        with self.assertRaisesRegex(datasheet.DatasheetError, "leaves -1.96 fJ"):
+            datasheet.internal_energy(self.ROW, 3, 1.8, "case")
+
+
 class ComparisonTest(unittest.TestCase):
     def test_missing_csv(self):
         with tempfile.TemporaryDirectory() as folder:

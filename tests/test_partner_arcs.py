@@ -91,6 +91,23 @@ class PartnerArcTest(unittest.TestCase):
         self.assertEqual(len(names), 6)
         self.assertIn("A_N_to_X_N_positive_unate", bench.simulated)
 
+    def test_edge_energy_split_between_outputs(self):
+        # X rises on the same edges on which X_N falls: their two shares add up to the edge's energy.
+        _, _, whole = self.characterise(lambda logic: [arc for arc in logic.arcs()
+                                                       if arc.pin == "A" and arc.output == "X"])
+        _, _, shared = self.characterise(lambda logic: [arc for arc in logic.arcs() if arc.pin == "A"])
+
+        def power(result, output, kind):
+            (entry,) = [power for power in result["power"] if (power["pin"], power["output"]) == ("A", output)]
+            return entry[f"{kind}_power"]
+
+        for kind, other in (("rise", "fall"), ("fall", "rise")):
+            for i in range(2):
+                for j in range(2):
+                    self.assertAlmostEqual(power(shared, "X", kind)[i][j], power(shared, "X_N", other)[i][j])
+                    self.assertAlmostEqual(power(shared, "X", kind)[i][j] + power(shared, "X_N", other)[i][j],
+                                           power(whole, "X", kind)[i][j])
+
     def test_single_rail_cell_simulates_every_arc(self):
         cell = load_table("tests/cases/cells_dual_rail.tcl")["MUX2"]
         logic = cell.logic()

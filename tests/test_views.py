@@ -142,6 +142,15 @@ class LibertyTest(unittest.TestCase):
             with self.assertRaises(LibertyError, msg=text):
                 liberty.read(text)
 
+    def test_last_statement_without_semicolon(self):
+        # A statement that closes the text or a group needs no ';', be it a simple or a complex attribute.
+        for text in ('library ("x") { cell ("y") { area : 1; } }\ndate : "today"',
+                     'library ("x") { cell ("y") { area : 1; } }\nrevision (2)',
+                     'library ("x") { cell ("y") { area : 1; } area : 2 }'):
+            library = liberty.read(text)
+            self.assertEqual(library.one("cell", "y").attributes["area"], "1", text)
+        self.assertEqual(library.attributes["area"], "2")
+
     def test_area_from_lef(self):
         self.assertAlmostEqual(liberty.area("lef/INV_1.lef"), 3.2844)
         with self.assertRaisesRegex(LibertyError, "no LEF"):

@@ -91,10 +91,12 @@ capacitor of 4 fF or 16 fF.
        apart.
      - ps
    * - Energy a cycle
-     - Energy from VPWR and VPB over the same transient's two edges, less
-       the settled power over the same time, with the C VDD\ :sup:`2` of
-       the load that the rising output draws. Each point takes the worst over
-       all inputs and side states.
+     - Energy from VPWR, VPB and every input source held high over the same
+       transient's two edges, less the settled power over the same time,
+       with the C VDD\ :sup:`2` of the load that the rising output draws, as
+       the characteriser counts it (``doc/characterisation.rst``, Power
+       accounting). Each point takes the worst over all inputs and side
+       states.
      - fJ
    * - Mean leakage
      - Power from every source at an operating point, the mean over the
@@ -230,10 +232,10 @@ Fall slew       0.1 ns, 4 fF   ps    387.7    73.71  5.260 miss  1230     119.1 
 Fall slew       0.1 ns, 16 fF  ps    823.8    213.9  3.852 miss  2353     356.7  6.597 miss
 Fall slew       0.5 ns, 4 fF   ps    406.5    151.2  2.688 miss  1225     186.6  6.565 miss
 Fall slew       0.5 ns, 16 fF  ps    824.7    267.4  3.085 miss  2347     374.7  6.263 miss
-Energy a cycle  0.1 ns, 4 fF   fJ    40.95    22.91  1.788 miss  33.70    18.47  1.824 miss
-Energy a cycle  0.1 ns, 16 fF  fJ    85.92    62.24  1.380 miss  68.31    49.31  1.385 miss
-Energy a cycle  0.5 ns, 4 fF   fJ    41.61    22.41  1.856 miss  33.22    17.99  1.847 miss
-Energy a cycle  0.5 ns, 16 fF  fJ    86.36    61.61  1.402 miss  67.82    49.04  1.383 miss
+Energy a cycle  0.1 ns, 4 fF   fJ    50.77    23.07  2.200 miss  41.37    18.63  2.220 miss
+Energy a cycle  0.1 ns, 16 fF  fJ    95.87    62.39  1.537 miss  76.10    49.46  1.539 miss
+Energy a cycle  0.5 ns, 4 fF   fJ    51.63    22.56  2.289 miss  41.15    18.12  2.271 miss
+Energy a cycle  0.5 ns, 16 fF  fJ    96.54    61.75  1.563 miss  75.88    49.17  1.543 miss
 Mean leakage                   pW    5.924    1.454  4.075 miss  10.78    5.005  2.155 miss
 ==============  =============  ====  =======  =====  ==========  =======  =====  ===========
 
@@ -263,10 +265,10 @@ Fall slew       0.1 ns, 4 fF   ps    94.37    113.9  0.828       142.1    183.3 
 Fall slew       0.1 ns, 16 fF  ps    194.0    211.8  0.916       298.4    333.8  0.894
 Fall slew       0.5 ns, 4 fF   ps    97.07    114.5  0.848       142.7    183.1  0.779
 Fall slew       0.5 ns, 16 fF  ps    195.2    212.7  0.918       298.7    335.8  0.889
-Energy a cycle  0.1 ns, 4 fF   fJ    45.19    43.87  1.030 miss  35.87    37.08  0.967
-Energy a cycle  0.1 ns, 16 fF  fJ    84.30    85.59  0.985       66.94    68.43  0.978
-Energy a cycle  0.5 ns, 4 fF   fJ    45.54    45.43  1.003 miss  35.88    36.16  0.992
-Energy a cycle  0.5 ns, 16 fF  fJ    84.88    85.01  0.998       66.94    67.48  0.992
+Energy a cycle  0.1 ns, 4 fF   fJ    45.19    44.20  1.022 miss  35.87    37.13  0.966
+Energy a cycle  0.1 ns, 16 fF  fJ    84.30    85.67  0.984       66.94    68.47  0.978
+Energy a cycle  0.5 ns, 4 fF   fJ    45.54    45.44  1.002 miss  35.88    36.18  0.992
+Energy a cycle  0.5 ns, 16 fF  fJ    84.88    85.02  0.998       66.94    67.50  0.992
 Mean leakage                   pW    10.29    6.641  1.550 miss  19.42    11.60  1.675 miss
 ==============  =============  ====  =======  =====  ==========  =======  =====  ==========
 
@@ -298,8 +300,8 @@ Fall slew       0.5 ns, 4 fF   ps    106.0    137.8  0.769       148.6    180.5 
 Fall slew       0.5 ns, 16 fF  ps    200.6    217.9  0.921       303.0    321.9  0.941
 Energy a cycle  0.1 ns, 4 fF   fJ    101.8    104.1  0.978       81.52    91.69  0.889
 Energy a cycle  0.1 ns, 16 fF  fJ    141.2    151.1  0.934       112.6    122.9  0.916
-Energy a cycle  0.5 ns, 4 fF   fJ    100.8    110.8  0.910       80.56    90.16  0.894
-Energy a cycle  0.5 ns, 16 fF  fJ    140.1    150.2  0.932       111.5    121.8  0.916
+Energy a cycle  0.5 ns, 4 fF   fJ    100.8    110.8  0.910       80.56    90.16  0.893
+Energy a cycle  0.5 ns, 16 fF  fJ    140.1    150.2  0.932       111.5    121.8  0.915
 Mean leakage                   pW    20.64    15.59  1.324 miss  39.11    56.08  0.697
 ==============  =============  ====  =======  =====  ==========  =======  =====  ==========
 
@@ -332,10 +334,10 @@ Fall slew        0.1 ns, 4 fF   ps    100.8    136.8  0.737       152.1    180.6
 Fall slew        0.1 ns, 16 fF  ps    197.3    217.7  0.906       306.2    321.8  0.951
 Fall slew        0.5 ns, 4 fF   ps    100.9    137.8  0.732       152.0    180.5  0.842
 Fall slew        0.5 ns, 16 fF  ps    197.3    217.9  0.906       306.2    321.9  0.951
-Energy a cycle   0.1 ns, 4 fF   fJ    159.2    104.1  1.529 miss  137.0    91.69  1.494 miss
-Energy a cycle   0.1 ns, 16 fF  fJ    238.3    151.1  1.577 miss  199.9    122.9  1.627 miss
-Energy a cycle   0.5 ns, 4 fF   fJ    159.7    110.8  1.442 miss  131.7    90.16  1.461 miss
-Energy a cycle   0.5 ns, 16 fF  fJ    238.7    150.2  1.589 miss  196.0    121.8  1.610 miss
+Energy a cycle   0.1 ns, 4 fF   fJ    160.2    104.1  1.539 miss  138.1    91.69  1.506 miss
+Energy a cycle   0.1 ns, 16 fF  fJ    239.2    151.1  1.583 miss  200.8    122.9  1.634 miss
+Energy a cycle   0.5 ns, 4 fF   fJ    161.0    110.8  1.454 miss  133.3    90.16  1.479 miss
+Energy a cycle   0.5 ns, 16 fF  fJ    239.8    150.2  1.596 miss  197.2    121.8  1.620 miss
 Mean leakage                    pW    7.347    15.59  0.471       32.28    56.08  0.576
 ===============  =============  ====  =======  =====  ==========  =======  =====  ==========
 
@@ -442,10 +444,10 @@ Fall slew        0.1 ns, 4 fF   ps    63.44    72.75  0.872       96.90    112.6
 Fall slew        0.1 ns, 16 fF  ps    162.2    151.7  1.069 miss  250.6    235.6  1.064 miss
 Fall slew        0.5 ns, 4 fF   ps    63.51    73.16  0.868       96.96    112.7  0.860
 Fall slew        0.5 ns, 16 fF  ps    162.1    152.0  1.067 miss  250.6    235.7  1.063 miss
-Energy a cycle   0.1 ns, 4 fF   fJ    59.65    36.20  1.648 miss  49.37    28.42  1.738 miss
-Energy a cycle   0.1 ns, 16 fF  fJ    98.71    75.97  1.299 miss  80.22    60.42  1.328 miss
-Energy a cycle   0.5 ns, 4 fF   fJ    59.30    35.60  1.666 miss  48.95    28.50  1.718 miss
-Energy a cycle   0.5 ns, 16 fF  fJ    98.35    75.16  1.309 miss  79.73    59.81  1.333 miss
+Energy a cycle   0.1 ns, 4 fF   fJ    82.19    36.57  2.247 miss  67.26    28.75  2.339 miss
+Energy a cycle   0.1 ns, 16 fF  fJ    121.3    76.28  1.589 miss  98.09    60.62  1.618 miss
+Energy a cycle   0.5 ns, 4 fF   fJ    82.11    35.91  2.286 miss  67.23    28.76  2.338 miss
+Energy a cycle   0.5 ns, 16 fF  fJ    121.2    75.46  1.606 miss  98.01    60.05  1.632 miss
 Mean leakage                    pW    8.809    3.944  2.233 miss  21.58    6.776  3.185 miss
 ===============  =============  ====  =======  =====  ==========  =======  =====  ==========
 
@@ -511,6 +513,41 @@ delay and its cycle energy, which includes the load on S_N. PTAND3_1's
 output rises only when abc, climbing through two pass stages, crosses the
 switching level of its inner inverter, which makes its rise delay three
 times and3_1's at tt and nearly five times at ss (``doc/studies/ptand3.rst``).
+Since held inputs pay their part, PTNAND2_1's cycle energy at 0.1 ns and
+4 fF rose from 40.95 fJ to 50.77 fJ at tt (B's source), PTAND3_1's from
+59.65 fJ to 82.19 fJ (C's source) and DCVSLSUM_1's from 159.2 fJ to 160.2
+fJ, and hd's cells moved by 0.4 fJ at most.
+
+The datasheets take their energy ratio from these rows, less the loads'
+C VDD\ :sup:`2` (``doc/datasheets.rst``), beside the Liberty's internal
+energy of the worst arc's input. Before each event was counted once and held
+inputs paid, the ratio kept the loads in while the page's own figure left
+them out. The table gives both at tt, 0.1 ns and 4 fF, before from the build
+of commit bb51e79 and after from this tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Page energy before (fJ)
+     - Page energy after (fJ)
+     - Ratio before
+     - Ratio after
+   * - PTNAND2_1
+     - 28.66
+     - 38.45
+     - 1.788
+     - 3.740
+   * - DCVSLSUM_1
+     - 130.4
+     - 131.6
+     - 1.529
+     - 1.473
+   * - PTAND3_1
+     - 46.73
+     - 69.25
+     - 1.648
+     - 2.932
 
 Tests
 -----

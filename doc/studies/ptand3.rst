@@ -340,10 +340,10 @@ load:
      - 494.6, 302.2
      - 1.637 miss
    * - Energy (fJ)
-     - 59.65, 36.20
-     - 1.648 miss
-     - 49.37, 28.42
-     - 1.738 miss
+     - 82.19, 36.57
+     - 2.247 miss
+     - 67.26, 28.75
+     - 2.339 miss
    * - Leakage (pW)
      - 8.809, 3.944
      - 2.233 miss
@@ -356,4 +356,7 @@ then does abc_n fall and MREST finish the climb. That crawl sets the rise
 delay, which at ss, with 1.60 V and slower nfets, reaches 1.41 ns. PTNAND2_1's x rises the same way through one pass stage, and its output
 fall is 5.3 times nand2_1's at tt. C's capacitance, 10.38 fF against
 1.72 fF, is charge over swing with the network behind it and the restorer
-fight, as for PTNAND2_1's B.
+fight, as for PTNAND2_1's B. The energy counts what C's source delivers
+while A or B toggles with C high, 22.5 fJ of the cycle at tt, since that
+source pays for charging bc and abc through the pass network
+(``doc/characterisation.rst``, Power accounting).
