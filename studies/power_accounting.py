@@ -20,6 +20,7 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from char import cells as cell_table  # noqa: E402
 from char import config  # noqa: E402
 from char.ngspice import Session, SimulationError  # noqa: E402
 
@@ -91,19 +92,6 @@ CASES = [
 ]
 
 
-def subcircuit_ports(path, cell):
-    """The port order of `cell` in an extracted netlist."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise StudyError(f"no netlist {path} (run make)") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise StudyError(f"{path} has no subcircuit {cell}")
-    return match.group(1).split()
-
-
 def opensta(case, liberty, folder):
     """OpenSTA's total power of the case, W."""
     if not os.path.isfile(liberty):
@@ -151,9 +139,12 @@ def total_power(text, where):
 
 def spice(case, corner, options, folder, netlists=NETLISTS):
     """ngspice's mean power over whole cycles from VDD and every input source, W."""
+    table = cell_table.load_table(os.path.join(ROOT, "cells", "cells.tcl"))
     cells = sorted({cell for cell, _, _ in case.instances})
     paths = {cell: os.path.join(netlists, f"{cell}.spice") for cell in cells}
-    ports = {cell: subcircuit_ports(paths[cell], cell) for cell in cells}
+    for cell in cells:
+        cell_table.read_netlist(table[cell], paths[cell])
+    ports = {cell: table[cell].ports for cell in cells}
     period = 2 * HALF
     begin, end = WARM * period, (WARM + CYCLES) * period
     points = [(0, 0)]
@@ -214,7 +205,7 @@ def main(argv=None):
         if worst > LIMIT:
             print(f"power_accounting: OpenSTA is {worst:.2f} % from ngspice, past {LIMIT:g} %", file=sys.stderr)
             return 1
-    except (StudyError, SimulationError, config.ConfigError) as error:
+    except (StudyError, SimulationError, config.ConfigError, cell_table.CellError) as error:
         print(f"power_accounting: {error}", file=sys.stderr)
         return 2
     return 0

@@ -4,6 +4,7 @@ import contextlib
 import io
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "studies"))
@@ -63,6 +64,13 @@ class ReportTest(unittest.TestCase):
         case = power_accounting.Case("open", {}, ["y"], [("INV_1", "drive", {"A": "a"})])
         with self.assertRaisesRegex(power_accounting.StudyError, "drive leaves Y of INV_1 open"):
             case.spice({"INV_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]})
+
+
+    def test_missing_netlist(self):
+        corners, options = power_accounting.config.load("signoff/atpex7t.toml")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(power_accounting.cell_table.CellError, "no extracted netlist"):
+                power_accounting.spice(power_accounting.CASES[1], corners["tt"], options, folder, netlists=folder)
 
 
 class AccountingTest(unittest.TestCase):
