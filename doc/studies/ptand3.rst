@@ -144,8 +144,9 @@ MPX, and both sides of MPASSBP. MPA and MPB are therefore 0.55 um wide, and
 MREST and MPASSBP 0.35 um long. The longer restorer is also weaker, which
 the pull row welcomes, and MPASSBP only completes bc's high after MPASSB
 has passed most of it. The kit's pfet_01v8_hvt at 0.42 by 0.5 um fails the
-model's parameter check at ss (a negative Dsub in its bin), and 0.55 by 0.5
-um fails it at ff, so neither was taken.
+model's parameter check at ss (a negative Dsub in its bin), and with MREST
+and MPASSBP at 0.55 by 0.5 um the static-current bench found no operating
+point at ff, so neither was taken.
 
 Layout
 ------
