@@ -8,9 +8,10 @@ class SchematicError(Exception):
     pass
 
 
-# Length of a diffusion with one contact, um, as Magic extracts it: a
-# schematic device gets this much area and perimeter on each side.
-DIFFUSION = 0.29
+# Length of a diffusion with one contact, um, as Magic extracts it at the
+# template's contacted pitch (gate edge to contact centre, then the strip
+# end): a schematic device gets this much area and perimeter on each side.
+DIFFUSION = 0.26
 
 DEVICE = re.compile(r"^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+W=(\S+)\s+L=(\S+)\s*$",
                     re.IGNORECASE)

@@ -88,15 +88,15 @@ and the ``routed`` check of ``signoff run`` after it.
      - 55.20 um by 28.56 um
    * - Cells
      - 10 INV_1, 2 PTNAND2_1, 1 TGMUX2_1, 1 TGSUM3_1, 1 DCVSLSUM_1, 1 INV_2,
-       1 BUF_2, 1 CONB, 1 PTAND3_1, 10 TAP and 626 FILL_1
+       1 BUF_2, 1 CONB, 1 PTAND3_1, 10 TAP and 629 FILL_1
    * - Utilisation
-     - 17.2 % of the core in logic cells, 18.5 % with the TAPs
+     - 16.8 % of the core in logic cells, 18.1 % with the TAPs
    * - Routed wirelength
-     - 345 um, 140 um on met1 and 205 um on met2
+     - 342 um, 126 um on met1, 196 um on met2 and 18 um on met3
    * - Detailed router violations
      - 0
    * - Flow time
-     - 6 s in OpenROAD and 3 s for the GDS
+     - 5 s in OpenROAD and 3 s for the GDS
    * - Sign-off ``routed``
      - the block uses every row cell as now drawn, LVS matches 112 devices,
        and Magic's and KLayout's DRC find no violation

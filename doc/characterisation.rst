@@ -120,25 +120,26 @@ hvt pull-up switches below VDD/2, and does not stop it. The CI log prints one
 note for each cell and corner with such falls, which gives their count and
 the largest fall in percent with its arc, table, slews and load.
 ``reversals.txt`` lists every fall, and a reversal record that cannot be read
-stops the characteriser. In ``make -j4`` of this tree the note for INV_1 at
-tt read as follows.
+stops the characteriser. In the build of this tree the note for INV_1 at tt
+read as follows.
 
 .. code-block:: text
 
-   note: tt INV_1 has 18 slew reversals, the largest where A_to_Y_negative_unate cell_fall falls 60.9 % from 0.03296 to 0.0129 ns between slews 0.6708 and 1.5 ns at load 0.00025 pF
+   note: tt INV_1 has 17 slew reversals, the largest where A_to_Y_negative_unate cell_fall falls 63.4 % from 0.0322 to 0.0118 ns between slews 0.6708 and 1.5 ns at load 0.00025 pF
 
 A cell with floating nodes times each edge from an operating point because
 its delay depends on how long its inputs have been still. DCVSLSUM_1's tree
 leaves x0, x1, y0 and y1 undriven in some states, and they drift for
 hundreds of nanoseconds after an edge. A one-off run by hand of the
-characteriser's bench at ss on this tree's extracted netlist, not kept in
-the project, timed B to S falling from a 0.019 ns input into 0.17 fF at 680
-ps 1 ns after the edge before it, 651 ps 100 ns after it and 630 ps from the
-operating point. When both edges shared one transient, the second edge's
-delay followed the wait that the grid point before it had set, and one of
-its tables fell by 0.45 % with load. Its tables therefore give the delay
-after a long idle time, and a DCVSLSUM_1 whose inputs switch again within a
-few nanoseconds is up to 8 % slower than they say. In the other cells'
+characteriser's bench at ss on the extracted netlist of the build before
+the gate pitch went from 0.44 um to 0.42 um, not kept in the project and
+not repeated on this build, timed B to S falling from a 0.019 ns input into
+0.17 fF at 680 ps 1 ns after the edge before it, 651 ps 100 ns after it and
+630 ps from the operating point. When both edges shared one transient, the
+second edge's delay followed the wait that the grid point before it had set,
+and one of its tables fell by 0.45 % with load. Its tables therefore give the
+delay after a long idle time, and a DCVSLSUM_1 whose inputs switch again
+within a few nanoseconds is up to 8 % slower than they say. In the other cells'
 schematics a device drives every inner node in every state, and their second
 edge does not depend on the wait. ``tests/test_floating.py`` times that fall
 at two waits in both ways, and the node names are checked against the
@@ -163,7 +164,7 @@ rises in about 60 ps from a 1.5 ns input, when the restorer lets go.
 ``tests/test_time_step.py`` runs points of INV_1 and PTNAND2_1 at tt again
 with steps ten times finer and requires each delay and transition to agree
 within 1 %, or 0.5 ps where that is more. In the run of this tree no figure
-moved by more than 0.55 %.
+moved by more than 0.54 %.
 
 Verilog
 -------
@@ -188,33 +189,33 @@ input slew of 0.1 ns and a load of 4 fF.
      - ss, 1.60 V, 100 C
      - fs, 1.80 V, 25 C
    * - Rise delay (ps)
-     - 83.4
-     - 109.8
-     - 72.0
+     - 83.1
+     - 109.4
+     - 71.8
    * - Fall delay (ps)
-     - 46.6
-     - 63.8
-     - 52.9
+     - 46.5
+     - 63.6
+     - 52.7
    * - Rise transition (ps)
-     - 117.2
-     - 165.3
-     - 100.8
+     - 116.6
+     - 164.3
+     - 100.3
    * - Fall transition (ps)
-     - 54.1
-     - 74.7
-     - 58.0
+     - 53.9
+     - 74.4
+     - 57.8
    * - Input capacitance (fF)
      - 2.21
      - 2.17
      - 2.24
    * - Leakage, A low and A high (pW)
      - 0.133 and 2.63
-     - 4.09 and 3.58
-     - 0.016 and 3.05
+     - 3.95 and 3.47
+     - 0.015 and 3.05
    * - Rise and fall internal energy (fJ)
-     - 5.73 and -0.83
-     - 4.69 and -0.49
-     - 6.09 and -1.08
+     - 5.68 and -0.87
+     - 4.65 and -0.53
+     - 6.03 and -1.12
    * - Largest load (fF)
      - 64
      - 46
@@ -228,29 +229,29 @@ input slew of 0.1 ns and a load of 4 fF.
      - ss, 1.60 V, 100 C
      - fs, 1.80 V, 25 C
    * - Rise delay from A and from B (ps)
-     - 201 and 132
-     - 306 and 185
-     - 188 and 131
+     - 200 and 131
+     - 303 and 183
+     - 186 and 130
    * - Fall delay from A and from B (ps)
-     - 324 and 274
-     - 1010 and 946
-     - 952 and 898
+     - 322 and 272
+     - 1003 and 938
+     - 946 and 891
    * - Rise and fall transition (ps)
-     - 140 and 387
-     - 198 and 1214
-     - 122 and 905
+     - 139 and 384
+     - 197 and 1205
+     - 121 and 899
    * - Input capacitance, A and B (fF)
-     - 2.95 and 6.80
-     - 2.87 and 6.43
-     - 2.94 and 7.69
+     - 2.94 and 6.76
+     - 2.87 and 6.37
+     - 2.94 and 7.64
    * - Mean leakage (pW)
      - 5.92
-     - 10.8
+     - 10.4
      - 6.70
    * - Largest load (fF)
-     - 38.6
-     - 6.5
-     - 14.5
+     - 38.9
+     - 6.6
+     - 14.7
 
 An input that toggles without moving an output still switches the cell's
 inner inverters. OpenSTA applies an input pin's group on every toggle for
@@ -269,25 +270,25 @@ the committed Liberty gives these energies.
      - Falling input (fJ)
      - A cycle (fJ)
    * - PTNAND2_1 A, B low
-     - -1.08
-     - 7.83
-     - 6.75
+     - -1.11
+     - 7.75
+     - 6.64
    * - PTNAND2_1 B, A low
-     - -0.17
-     - 0.17
+     - -0.18
+     - 0.18
      - 0.00
    * - TGMUX2_1 S, A0 and A1 low
      - 0.73
-     - 8.60
-     - 9.33
+     - 8.55
+     - 9.28
    * - TGMUX2_1 S, A0 and A1 high
-     - -0.49
-     - 9.79
-     - 9.30
+     - -0.69
+     - 9.95
+     - 9.26
 
 ``tests/test_input_power.py`` simulates PTNAND2_1's A with B low again in a
 deck of its own, with 10 ns windows and the held state's power taken at the
-end of each. It gave -0.91 fJ for the rising input and 7.60 fJ for the
+end of each. It gave -0.94 fJ for the rising input and 7.52 fJ for the
 falling one, and requires the Liberty within 15 %, or 0.2 fJ where that is
 more.
 
@@ -301,13 +302,13 @@ into the pfet's drain junction.
 PTNAND2_1's output falls slowly. Through MPASS a rising x reaches only VDD
 less an nfet threshold, about 1.0 V at ss, so MNY conducts weakly until Y
 has fallen far enough to turn the restorer on. At ss its fall delay is 15
-times INV_1's and its largest load 6.5 fF. B's capacitance is that of its
+times INV_1's and its largest load 6.6 fF. B's capacitance is that of its
 worst state, with MPASS conducting and x behind it.
 
-Each corner took 280 to 286 s of wall time and 272 to 277 s of CPU time in
-``make -j8`` of this tree on an 8-core machine, with the three corners side
-by side. INV_1 took 2 s of it, PTNAND2_1 6 s, TGMUX2_1 23 s, TGSUM3_1 113
-to 115 s, DCVSLSUM_1 106 to 110 s, PTAND3_1 21 to 23 s, INV_2 and BUF_2 3
+Each corner took 273 to 292 s of wall time and 268 to 287 s of CPU time in
+the build of this tree on an 8-core machine, with the three corners side by
+side. INV_1 took 2 s of it, PTNAND2_1 6 s, TGMUX2_1 22 to 25 s, TGSUM3_1 91
+to 100 s, DCVSLSUM_1 109 to 119 s, PTAND3_1 30 to 32 s, INV_2 and BUF_2 4
 to 5 s each and CONB under 1 s. TGMUX2_1's data inputs each have two side
 states, its select has an arc of each sense, and its inputs have six states
 in which no output moves, each measured at every grid slew. TGSUM3_1 has six
@@ -352,16 +353,16 @@ within 15 %, and that the Liberty as it was before this accounting
      - Ratio before
      - Ratio after
    * - DCVSLSUM_1 with complements
-     - 16.15
+     - 16.08
      - 29.59
-     - 16.64
-     - 1.832
+     - 16.56
+     - 1.840
      - 1.030
    * - PTNAND2_1 with B held
-     - 5.20
+     - 5.16
      - 4.16
-     - 5.14
-     - 0.800
+     - 5.10
+     - 0.806
      - 0.989
 
 The figures are the output of ``python3 studies/power_accounting.py`` with
@@ -371,7 +372,7 @@ of this tree. The study took 2 s.
 Sign-off's ``arcs`` check sets each output pin's rise plus fall energy
 beside what the supplies give in its own run. It passed DCVSLSUM_1 with the
 whole edge under each output and passes it with half, and it reads
-PTNAND2_1's Y at tt as 36.65 fJ in the Liberty against 27 fJ from the
+PTNAND2_1's Y at tt as 36.28 fJ in the Liberty against 26.68 fJ from the
 supplies alone, since B's source is not among them. The study above stands
 in for it on both rules.
 
@@ -409,31 +410,31 @@ this tree. The column x gives the level of x when B crosses 50 %.
      - Liberty over effective
    * - tt
      - fall
-     - 27.9
+     - 27.7
      - 1.78
-     - 0.62
-     - 6.80
-     - 11.01
+     - 0.63
+     - 6.76
+     - 10.79
    * - tt
      - rise
-     - 75.2
+     - 74.6
      - 0.60
-     - 3.18
-     - 2.82
+     - 3.15
+     - 2.79
      - 0.89
    * - ss
      - fall
-     - 41.2
+     - 41.0
      - 1.58
-     - 0.65
-     - 6.43
-     - 9.92
+     - 0.66
+     - 6.37
+     - 9.73
    * - ss
      - rise
-     - 96.6
-     - 0.49
-     - 3.04
-     - 2.81
+     - 95.6
+     - 0.48
+     - 3.01
+     - 2.78
      - 0.92
 
 B's fall is a miss at tt and at ss. While B falls to 50 %, x stays within

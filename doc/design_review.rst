@@ -370,9 +370,11 @@ Fourth review
 -------------
 
 A second calculation of the figures that sign-off does not simulate again,
-on the built tree at commit 2550256, found the energy faults E1 to E3, and a
-random fault draw found M2. The rows below are covered by the power
-accounting of ``doc/characterisation.rst``.
+on the built tree at commit 2550256, found the energy faults E1 to E3, a
+random fault draw found M2, and a width analysis of the built GDS against
+hd's gave W1. E1 to E3 and M2 are covered by the power accounting of
+``doc/characterisation.rst``, and W1 by the contacted pitch of
+``doc/template.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -423,3 +425,22 @@ accounting of ``doc/characterisation.rst``.
        rise plus fall power), ``test_last_statement_without_semicolon`` in
        ``tests/test_views.py``, and ``CellStepTest`` in
        ``tests/test_characteriser.py`` (INV_1's pin A, none for CONB).
+   * - W1
+     - high
+     - Every cell took Magic's device generator defaults, 0.06 um from a
+       diffusion contact to the gate and 0.06 um of diffusion past an end
+       contact (a 0.44 um pitch), where the kit allows 0.05 and 0.04 um
+       inside areaid.standardc. INV_2 was 4 sites against hd's 3, BUF_2 6
+       against 4, TGMUX2_1 11 against a bound of 10 and TGSUM3_1 22 against
+       20.
+     - The template derives the pitch from licon.11a, licon.5a and licon.5c
+       and sets the device generator's rules from it. INV_2 and BUF_2 are
+       redrawn to their bounds, and every other cell is regenerated at the
+       new pitch. The multiplexer part at its bound passed every drawn check
+       but made a TGSUM3_1 transition table fall with load, so TGMUX2_1 and
+       TGSUM3_1 keep 11 and 22 sites (``doc/template.rst``, Cell widths).
+       DCVSLSUM_1's one-strip tree is still to be drawn.
+     - ``tests/template.test`` (``contacts``, ``contacts-too-close``,
+       ``contacts-short-end``, ``contacts-short-side``), sign-off ``drc``,
+       ``abutment`` and ``routed`` on every cell, and the widths table of
+       ``doc/template.rst``.

@@ -21,8 +21,8 @@ integrated over the reverse bias from area and perimeter as in Design Problem
 Figure                     Hand    Characterised  Ratio
 =========================  ======  =============  =====
 Pin A capacitance (fF)     2.49    2.21           1.13
-fall_power (fJ)            -0.468  -0.525         0.89
+fall_power (fJ)            -0.512  -0.577         0.89
 =========================  ======  =============  =====
 
 Subtracting the load's CV squared on this falling edge as well would give
--33.2 fJ, about 70 times the hand figure, which is the error that DR8 removed.
+-33.2 fJ, about 65 times the hand figure, which is the error that DR8 removed.

@@ -97,6 +97,79 @@ A contact's li1 must stay 0.17 um from the li1 rail, so li1 keeps
 0.255 um from each edge. The generators trim each diffusion contact to the
 height that allows this.
 
+Contacted gate pitch
+--------------------
+
+Every cell carries areaid.standardc, and inside it the kit allows a
+diffusion contact 0.05 um from the gate (licon.11a) and 0.04 um of
+diffusion past a contact along the row (licon.5a), while along the gate the
+diffusion keeps 0.06 um past the contact (licon.5c). The template derives
+from these rules, as sky130_fd_sc_hd is drawn::
+
+    gate edge to contact centre = 0.05 + 0.17 / 2 = 0.135 um
+    contacted gate pitch        = 0.15 + 2 x 0.135 = 0.42 um
+    strip end past last contact = 0.04 + 0.17 / 2 = 0.125 um
+
+Magic's device generators default to a contact 0.06 um from the gate and
+0.06 um of diffusion past it on every side (a 0.44 um pitch and 0.145 um
+strip ends). ``draw::device_rules`` sets their rule set (``gate_to_diffcont``,
+``diff_surround`` and ``diff_extension``) from the template before any cell
+is drawn, after ``template::check_contacts`` has compared the three
+spacings with their rules. The generator's surround acts on all four sides
+of a contact, so ``draw::fet`` trims each diffusion contact to keep 0.06 um
+of diffusion along the gate. ``tests/template.test`` checks the derivation
+by hand and refuses a contact 0.049 um from the gate and 0.039 um or
+0.059 um of diffusion past one.
+
+Cell widths
+~~~~~~~~~~~
+
+The table gives every cell's width at the 0.42 um pitch beside its width at
+the 0.44 um pitch of the build before it, its bound on our row and the
+width of its sky130_fd_sc_hd counterpart in the same 0.46 um sites. A bound
+is the least width, in whole sites, that the rules force on the cell's
+columns, diffusion breaks, pads and pin tracks as it is arranged, found by
+adding those widths from the left edge to the right one. PTNAND2_1's sum
+comes to 7.53 sites and PTAND3_1's to 14.52, and no arrangement tried for
+either fitted one site less. INV_1, CONB and DCVSLSUM_1 were regenerated
+and not redrawn, and their bound is their diffusion's span at the new
+pitch with the edge gaps.
+
+==========  ======  ===  =====  =============  ========
+Cell        Before  Now  Bound  hd cell        hd width
+==========  ======  ===  =====  =============  ========
+INV_1       3       3    3      inv_1          3
+PTNAND2_1   8       8    8      nand2_1        3
+TGMUX2_1    11      11   10     mux2_1         9
+TGSUM3_1    22      22   20     xor3_1         19
+DCVSLSUM_1  24      24   24     xor3_1         19
+INV_2       4       3    3      inv_2          3
+BUF_2       6       4    4      buf_2          4
+CONB        4       4    4      conb_1         3
+PTAND3_1    15      15   15     and3_1         5
+TAP         1       1    1      tapvpwrvgnd_1  1
+FILL_1      1       1    1      fill_1         1
+==========  ======  ===  =====  =============  ========
+
+INV_2 puts A's pad in the channel over its left source, whose contacts are
+cut short to leave A's pin two met1 tracks. BUF_2 puts A's pad on A's own
+gate, with A's pin rising up the middle supply column between short
+contacts, and a_n reaches its pad beside the second X gate on a met1
+jumper. DCVSLSUM_1's tree is to become one strip of its own.
+
+The multiplexer part reaches its bound of 10 sites when its right strip
+shares one supply contact, with A1's and m's pads in that strip's channel as
+A0's and S's are in the left one. A drawing of the part so, made and
+characterised once and not kept, passed every drawn check, but a1_n's wire
+ran beside m's, and in TGSUM3_1 the extracted coupling from c_buf to m2
+grew from 95 aF to 196 aF. c_buf falls sharply while X falls from a slow C,
+so m2 stalls, and the characteriser stopped at tt on X's fall transition
+from a 1.5 ns input on C, 0.1060 ns at 0.25 fF against 0.1054 ns at
+0.63 fF. It refuses a table that falls with load, so the part stays at 11
+sites. In one-off runs on copies of that netlist the table grew with load
+again with the coupling at about 120 aF, which needs a1_n's wire away from
+m's, for example with the far s_n pad moved to the left of the pair.
+
 Column types
 ------------
 
@@ -106,16 +179,14 @@ that take different signals, and two idioms serve them. INV_1 and PTNAND2_1
 draw the shared column, and the multiplexer part ``layout/tgmux.tcl``, which
 TGMUX2_1 and TGSUM3_1 place, draws the crossed pair. The split column
 is still the estimate made before any cell drew it. Columns sit at the
-contacted gate pitch of Magic's device generator, one gate and one shared
-diffusion contact, 0.15 + 2 x 0.145 = 0.44 um. The generator keeps its
-contacts 0.005 um further from the gate than licon.11 asks.
+contacted gate pitch, one gate and one shared diffusion contact, 0.42 um.
 
 =======  ===================================================  ============  ========  ========  =====
 Type     Gate contacts                                        Channel (um)  nfet max  pfet max  Sites
 =======  ===================================================  ============  ========  ========  =====
-shared   one in the channel                                   0.595         0.54      0.77      1.0
-split    one in the channel, one beside a broken diffusion    0.595         0.54      0.77      2.4
-crossed  none in the pair, one at each end of it              1.02          0.42      0.47      1.0
+shared   one in the channel                                   0.595         0.54      0.77      0.9
+split    one in the channel, one beside a broken diffusion    0.595         0.54      0.77      2.3
+crossed  none in the pair, one at each end of it              1.02          0.42      0.47      0.9
 =======  ===================================================  ============  ========  ========  =====
 
 In a crossed pair the n finger of one column and the p finger of the other
@@ -136,8 +207,8 @@ its own net. Beside the far one the pair's last diffusion contacts have no
 wire in the channel, because they join the next strip along the rails.
 
 The split column's diffusion break holds the second contact 0.19 um from
-diffusion on both sides, with 0.06 um of diffusion past each contact
-(2 x 0.19 + 0.17 + 2 x 0.06 = 0.67 um).
+diffusion on both sides, with 0.04 um of diffusion past each contact
+(2 x 0.19 + 0.17 + 2 x 0.04 = 0.63 um).
 
 Wells, implants and marker
 --------------------------

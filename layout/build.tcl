@@ -16,6 +16,7 @@ if {[catch {
     source $root/layout/tgmux.tcl
     set draw::T [template::table]
     set T $draw::T
+    draw::device_rules
     if {![dict exists $cells $cell]} {
         error "build.tcl: $cell is not in the cell table"
     }

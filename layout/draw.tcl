@@ -137,7 +137,8 @@ proc draw::fet {device w x y contact_height {length ""}} {
     set x [expr {$x + $origin}]
     set rules $template::rules
     set full [expr {$w - 2.0 * [template::value $rules licon_diff_end]}]
-    set cover [expr {min(100.0, 100.0 * $contact_height / $full)}]
+    set tallest [expr {$w - 2.0 * [template::value $rules licon_diff_side]}]
+    set cover [expr {100.0 * min($contact_height, $tallest) / $full}]
     set name "fet[incr serial]"
     box values 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__$device $name \
@@ -156,11 +157,25 @@ proc draw::fet {device w x y contact_height {length ""}} {
     return $name
 }
 
-# Distance from a gate centre to its source and drain contact centres, as
-# Magic's generator draws them.
+# Set Magic's device generator to the template's standard-cell contact
+# rules.  Its surround acts on all four sides of a contact, so draw::fet
+# trims contacts to keep licon.5c along the gate, and the diffusion's
+# extension past the gate must end where the end contact's surround ends.
+proc draw::device_rules {} {
+    variable T
+    set rules $template::rules
+    set to_contact [dict get $T contacts gate_to_contact]
+    set end [template::value $rules licon_diff_end]
+    template::check_contacts $rules $to_contact $end [template::value $rules licon_diff_side]
+    dict set sky130::ruleset gate_to_diffcont $to_contact
+    dict set sky130::ruleset diff_surround $end
+    dict set sky130::ruleset diff_extension [expr {$to_contact + [dict get $T contacts strip_end]}]
+}
+
+# Distance from a gate centre to its source and drain contact centres.
 proc draw::contact_offset {} {
     variable T
-    return [expr {[dict get $T gate_length] / 2.0 + [dict get $sky130::ruleset gate_to_diffcont]}]
+    return [expr {[dict get $T gate_length] / 2.0 + [dict get $T contacts gate_to_contact]}]
 }
 
 # Tallest contact whose li1 keeps its spacing to the li1 rail, for a device

@@ -122,7 +122,7 @@ proc tgmux::draw {nets {a1_inner 0} {a0_reach 0}} {
     set pad_s_n [expr {$gate_s + $half_gate + $poly_space + $pad_width}]
 
     # Crossed pair, one strip gap to the right
-    set a0 [expr {$s_n + $strip_gap}]
+    set a0 [expr {max($s_n + $strip_gap, $pad_s_n + 2.0 * $li + $li_space)}]
     set gate_0 [expr {$a0 + $offset}]
     set m [expr {$gate_0 + $offset}]
     set gate_1 [expr {$m + $offset}]

@@ -39,9 +39,9 @@ CORNERS = ("tt", "ss", "fs")
 SLEW = 0.1
 LOAD = 0.004
 
-# Each vector is held this long, ns.  The slowest 50 % delay of the library
-# at 4 fF is PTNAND2_1's fall at ss, 1.01 ns, so every node has had ten times
-# that to settle when it is sampled at the end of the window.
+# Each vector is held this long, ns: several times the library's slowest
+# 50 % delay at 4 fF (doc/studies/swing.rst), so that every node has settled
+# when it is sampled at the end of the window.
 HOLD = 10.0
 
 # Outputs must lie this close to their rail, and an internal node past it

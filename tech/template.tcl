@@ -31,8 +31,9 @@ namespace eval template {
         nwell_over_pdiff  {0.18   "difftap.8"}
         nwell_over_ntap   {0.18   "difftap.10"}
         licon_size        {0.17   "licon.1"}
-        licon_diff_end    {0.06   "licon.5c"}
-        gate_to_diffcont  {0.145  "Magic's sky130 device generator, gate edge to diffusion contact centre"}
+        licon_to_gate     {0.05   "licon.11a, diffusion contact to gate inside areaid.standardc"}
+        licon_diff_end    {0.04   "licon.5a, diffusion past a contact along the row inside areaid.standardc"}
+        licon_diff_side   {0.06   "licon.5c, diffusion past a contact along the gate"}
         polycon_to_ndiff  {0.19   "licon.14"}
         polycon_to_psdm   {0.11   "licon.9"}
         psdm_over_pdiff   {0.125  "psd.5a"}
@@ -202,6 +203,28 @@ proc template::implants {rules vertical height} {
                   [round3 [expr {[lindex $ntap_box 1] - $enclosure}]]]]
 }
 
+# Contacted gate pitch and strip end from the standard-cell contact rules:
+# the gate edge to a diffusion contact's centre, one gate with a shared
+# contact on each side, and the diffusion past a strip's last contact centre.
+proc template::contacts {rules gate} {
+    set half [expr {[value $rules licon_size] / 2.0}]
+    set to_contact [expr {[value $rules licon_to_gate] + $half}]
+    return [dict create         gate_to_contact [round3 $to_contact]         contacted_pitch [round3 [expr {$gate + 2.0 * $to_contact}]]         strip_end [round3 [expr {[value $rules licon_diff_end] + $half}]]]
+}
+
+# Contact spacings that a device generator is set to, checked against the
+# rules: gate edge to contact centre, diffusion past a contact along the row
+# and along the gate.
+proc template::check_contacts {rules to_contact end side} {
+    set half [expr {[value $rules licon_size] / 2.0}]
+    set checks [list         licon.11a [expr {$to_contact - $half}] [value $rules licon_to_gate] "diffusion contact to gate"         licon.5a $end [value $rules licon_diff_end] "diffusion past a contact along the row"         licon.5c $side [value $rules licon_diff_side] "diffusion past a contact along the gate"]
+    foreach {rule value least what} $checks {
+        if {$value < $least - 1e-9} {
+            error "template: $what of [round3 $value] um is under $rule ($least um)"
+        }
+    }
+}
+
 # Column types: the mid-row channel that each gate idiom needs, the device
 # limits that follow and the width of one column in sites.  Shared columns
 # are drawn in INV_1 and PTNAND2_1 and the crossed pair in layout/tgmux.tcl.  The
@@ -216,9 +239,8 @@ proc template::column_types {rules choices vertical} {
     set fet_min [value $rules fet_min_width]
     set pfet_cap [expr {[dict get $vertical pdiff_top] - [dict get $vertical pdiff_bottom]}]
 
-    # Contacted gate pitch as the device generator draws it: one gate and one
-    # shared diffusion contact.
-    set pitch [expr {$gate + 2.0 * [value $rules gate_to_diffcont]}]
+    # Contacted gate pitch: one gate and one shared diffusion contact
+    set pitch [dict get [contacts $rules $gate] contacted_pitch]
 
     # Shared gate: one contact in the channel.
     set shared_channel [dict get $vertical channel]
@@ -329,6 +351,7 @@ proc template::derive {rules choices} {
         midline [dict get $vertical midline] \
         gate_length [value $choices gate_length] \
         vertical $vertical \
+        contacts [contacts $rules [value $choices gate_length]] \
         columns [column_types $rules $choices $vertical]]
     return $derived
 }

@@ -113,16 +113,16 @@ test finger-limits {nfet with and without a mid-row contact, pfet} {
 # Column types, by the hand calculations in doc/template.rst
 test column-shared {one contact in the channel} {
     dict get $T columns shared
-} {channel 0.595 nfet_max 0.54 pfet_max 0.77 sites 1.0}
+} {channel 0.595 nfet_max 0.54 pfet_max 0.77 sites 0.9}
 test column-split {second contact beside a broken diffusion} {
-    set break [expr {2 * 0.19 + 0.17 + 2 * 0.06}]
+    set break [expr {2 * 0.19 + 0.17 + 2 * 0.04}]
     list [dict get $T columns split nfet_max] [dict get $T columns split pfet_max] \
-        [expr {[dict get $T columns split sites] == round((0.44 + $break) / 0.46 * 10) / 10.0}]
+        [expr {[dict get $T columns split sites] == round((0.42 + $break) / 0.46 * 10) / 10.0}]
 } {0.54 0.77 1}
-test column-crossed {three poly lanes share the channel, at the generator's contacted pitch} {
+test column-crossed {three poly lanes share the channel, at the contacted pitch} {
     set channel [expr {2 * (0.075 + 0.15) + 0.15 + 2 * 0.21}]
     set pfet [expr {(2.145 - 0.235) - $channel - 0.42}]
-    set sites [expr {round((0.15 + 2 * 0.145) / 0.46 * 10) / 10.0}]
+    set sites [expr {round((0.15 + 2 * (0.05 + 0.085)) / 0.46 * 10) / 10.0}]
     list [near [dict get $T columns crossed channel] $channel] \
         [dict get $T columns crossed nfet_max] [near [dict get $T columns crossed pfet_max] $pfet] \
         [expr {[dict get $T columns crossed sites] == $sites}]
@@ -136,6 +136,29 @@ test column-no-room {a poly space of 0.24 um leaves no room for two 0.42 um devi
     template::column_types [rules_with poly_spacing {0.24 "test value"}] $template::choices \
         [dict get $T vertical]
 } -returnCodes error -result {template: column type crossed leaves no room for two 0.42 um devices}
+
+# Contacted pitch, by the hand calculation in doc/template.rst
+test contacts {licon.11a and licon.5a with half a contact} {
+    set contacts [dict get $T contacts]
+    list [near [dict get $contacts gate_to_contact] [expr {0.05 + 0.17 / 2}]] \
+        [near [dict get $contacts contacted_pitch] [expr {0.15 + 2 * 0.05 + 0.17}]] \
+        [near [dict get $contacts strip_end] [expr {0.04 + 0.17 / 2}]]
+} {1 1 1}
+test contacts-at-the-rules {the derived spacings pass their own check} {
+    template::check_contacts $template::rules 0.135 0.04 0.06
+} {}
+test contacts-too-close {a contact 0.049 um from the gate is refused} -body {
+    template::check_contacts $template::rules 0.134 0.04 0.06
+} -returnCodes error -result {template: diffusion contact to gate of 0.049 um is under licon.11a (0.05 um)}
+test contacts-short-end {0.039 um of diffusion past a contact along the row is refused} -body {
+    template::check_contacts $template::rules 0.135 0.039 0.06
+} -returnCodes error -result {template: diffusion past a contact along the row of 0.039 um is under licon.5a (0.04 um)}
+test contacts-short-side {0.059 um of diffusion past a contact along the gate is refused} -body {
+    template::check_contacts $template::rules 0.135 0.04 0.059
+} -returnCodes error -result {template: diffusion past a contact along the gate of 0.059 um is under licon.5c (0.06 um)}
+test contacts-missing-rule {a rule missing from the table stops the derivation} -body {
+    template::contacts [dict remove $template::rules licon_to_gate] 0.15
+} -returnCodes error -result {template: entry 'licon_to_gate' is missing}
 
 # Implants and wells
 test implant-bands {nsdm to 0.91, psdm from 1.25, half a width past the edges} {

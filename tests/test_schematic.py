@@ -16,8 +16,8 @@ class SchematicTest(unittest.TestCase):
         self.assertEqual(len(devices), 2)
         nfet = next(words for words in devices if "sky130_fd_pr__nfet_01v8" in words)
         self.assertEqual(nfet[1:5], ["Y", "A", "VGND", "VNB"])
-        self.assertIn("ad=0.1566", nfet)
-        self.assertIn("ps=1.66", nfet)
+        self.assertIn("ad=0.1404", nfet)
+        self.assertIn("ps=1.6", nfet)
         self.assertIn(".subckt INV_1 A VGND VNB VPB VPWR Y", text)
 
     def test_garbled_device_line(self):

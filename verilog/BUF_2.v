@@ -14,7 +14,7 @@ module BUF_2 (A, X);
     output X;
     assign X = A;
     specify
-        (A => X) = (0.1015, 0.1289);
+        (A => X) = (0.1018, 0.1302);
     endspecify
 endmodule
 `endcelldefine

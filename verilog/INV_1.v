@@ -14,7 +14,7 @@ module INV_1 (A, Y);
     output Y;
     assign Y = ~A;
     specify
-        (A => Y) = (0.0926, 0.0537);
+        (A => Y) = (0.0923, 0.0535);
     endspecify
 endmodule
 `endcelldefine

@@ -16,9 +16,9 @@ module PTAND3_1 (A, B, C, X);
     output X;
     assign X = ((A & B) & C);
     specify
-        (A => X) = (0.4973, 0.2318);
-        (B => X) = (0.5261, 0.3243);
-        (C => X) = (0.4672, 0.2243);
+        (A => X) = (0.4941, 0.2302);
+        (B => X) = (0.5228, 0.3238);
+        (C => X) = (0.4632, 0.2234);
     endspecify
 endmodule
 `endcelldefine

@@ -15,8 +15,8 @@ module PTNAND2_1 (A, B, Y);
     output Y;
     assign Y = ~(A & B);
     specify
-        (A => Y) = (0.2105, 0.3328);
-        (B => Y) = (0.1419, 0.2723);
+        (A => Y) = (0.2090, 0.3311);
+        (B => Y) = (0.1413, 0.2699);
     endspecify
 endmodule
 `endcelldefine

@@ -16,9 +16,9 @@ module TGMUX2_1 (A0, A1, S, X);
     output X;
     assign X = ((A0 & ~S) | (A1 & S));
     specify
-        (A0 => X) = (0.1602, 0.1991);
-        (A1 => X) = (0.1517, 0.2010);
-        (S => X) = (0.2289, 0.1864);
+        (A0 => X) = (0.1593, 0.1975);
+        (A1 => X) = (0.1507, 0.1997);
+        (S => X) = (0.2281, 0.1858);
     endspecify
 endmodule
 `endcelldefine

@@ -16,9 +16,9 @@ module TGSUM3_1 (A, B, C, X);
     output X;
     assign X = ((A ^ B) ^ C);
     specify
-        (A => X) = (0.3897, 0.3985);
-        (B => X) = (0.4522, 0.4217);
-        (C => X) = (0.2574, 0.2463);
+        (A => X) = (0.3881, 0.3968);
+        (B => X) = (0.4493, 0.4190);
+        (C => X) = (0.2556, 0.2453);
     endspecify
 endmodule
 `endcelldefine

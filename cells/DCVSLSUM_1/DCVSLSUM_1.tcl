@@ -99,7 +99,7 @@ set c_q2 [expr {$g_cn2 + $clear}]
 # MPL over the strip's last contact, then S_N's inverter a strip gap on
 set g_l [expr {$c_q2 + $offset}]
 set pad_qn [expr {$c_q2 + $clear}]
-set c_vn [expr {$c_q2 + $strip_gap}]
+set c_vn [expr {max($c_q2 + $strip_gap, $pad_qn + $pad_width + $poly_space + $half_gate - $offset)}]
 set g_sn [expr {$c_vn + $offset}]
 set c_sn [expr {$g_sn + $offset}]
 set sn_right [expr {[draw::track_right $c_sn] + $li}]

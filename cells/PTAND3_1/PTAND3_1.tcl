@@ -39,7 +39,7 @@ set top_track [lindex $tracks end]
 set wp_inverter 0.55
 set long_gate 0.35
 set half_long [expr {$long_gate / 2.0}]
-set long_offset [expr {$half_long + [template::value $rules gate_to_diffcont]}]
+set long_offset [expr {$half_long + [dict get $T contacts gate_to_contact]}]
 
 # The other widths are the minimum and the shared column's limits.  Minimum
 # nfets sit on the bottom and pfets against the top, so that a poly lane and
@@ -85,7 +85,7 @@ set lane_top [expr {$lane_bottom + [dict get $T gate_length]}]
 # X's wire keeps li1 spacing to MNX's pad and reaches the next li1 track.
 set contact_abc [expr {[dict get $T polycon_edge_gap] + $li}]
 set abc_right [expr {$contact_abc + $li}]
-set abc_n [expr {[draw::track 0] + $clear}]
+set abc_n [expr {max([draw::track 0] + $clear, $abc_right + $li_space + $clear + $li - 2.0 * $offset)}]
 set abc_n_wire [expr {$abc_right + $li_space}]
 set gate_ny [expr {$abc_n + $offset}]
 set supply_out [expr {$gate_ny + $offset}]
@@ -104,7 +104,7 @@ set gate_rise [expr {$x_n + $diff_end + $poly_to_diff + $half_gate}]
 # short of MNB's gate, as MNA and MLOW meet in PTNAND2_1.
 set bc_wire [expr {$x_right + $li_space}]
 set junction [expr {$offset + $diff_end + $poly_to_diff + $half_gate}]
-set bc_left [expr {$x_n + $strip_gap}]
+set bc_left [expr {max($x_n + $strip_gap, $x_right + $li_space + $li)}]
 set gate_low_b [expr {$bc_left + $offset}]
 set supply_b [expr {$gate_low_b + $offset}]
 set gate_nb [expr {max($gate_low_b + $junction, $bc_wire + $clear + $li + $pad_reach)}]
@@ -143,7 +143,7 @@ draw::begin PTAND3_1 $sites logic
 # Last strips, from C to a_n, broken at bc for MPASSBP's pad
 set c_contact [expr {$width - $right_span}]
 set gate_pass_b [expr {$c_contact + $offset}]
-set b_pin [draw::track_right $gate_pass_b]
+set b_pin [draw::track [expr {round(($gate_pass_b - [draw::track 0]) / $site)}]]
 set bc_right [expr {$gate_pass_b + $offset}]
 set pad_pass_bp [expr {$c_contact + $to_pad}]
 set bc_pass [expr {$c_contact + $to_bc}]
@@ -312,7 +312,7 @@ draw::net_label abc locali $abc_wire $pad_li_bottom [expr {$abc_wire + 2.0 * $li
 draw::net_label a_n locali $a_n_wire $pad_li_bottom [expr {$a_n_wire + 2.0 * $li}] $lane_top
 draw::rect locali $a_left $pad_li_bottom [expr {$pin_a + $li}] $pad_li_top
 draw::pin A locali [expr {$pin_a - $li}] $low [expr {$pin_a + $li}] $pin_top
-draw::pin B locali [expr {$gate_pass_b - $li}] $pad_li_bottom [expr {$b_pin + $li}] $pin_top
+draw::pin B locali [expr {min($gate_pass_b, $b_pin) - $li}] $pad_li_bottom [expr {max($gate_pass_b, $b_pin) + $li}] $pin_top
 draw::rect locali [expr {$c_pin - $li}] $n_li_bottom [expr {$c_contact + $li}] $n_li_top
 draw::rect locali $c_riser $pad_li_bottom [expr {$c_riser + 2.0 * $li}] $high_li_top
 draw::rect locali $c_riser $high_li_bottom [expr {$c_pass_bp + $li}] $high_li_top

@@ -62,8 +62,8 @@ set jumper_y [lindex [dict get $T pin_tracks] 2]
 set pin_a [draw::track 0]
 set contact_a [expr {[dict get $T polycon_edge_gap] + $li}]
 set a_right [expr {$contact_a + $li}]
-set a_n [expr {$pin_a + $li + $li_space + $li}]
 set a_n_wire [expr {$a_right + $li_space}]
+set a_n [expr {max($pin_a + $li + $li_space + $li, $a_n_wire + 3.0 * $li + $li_space - 2.0 * $offset)}]
 set gate_na [expr {$a_n + $offset}]
 set source_na [expr {$gate_na + $offset}]
 
@@ -84,7 +84,8 @@ set y_n [expr {$gate_y - $offset}]
 
 # The Y and B pins reach the li1 track at or right of their contacts
 set site [dict get $T site_width]
-set y_right [expr {[draw::track [expr {int(ceil(($y_n - $pin_a) / $site))}]] + $li}]
+set y_track [draw::track [expr {round(($y_n - $pin_a) / $site)}]]
+set y_right [expr {max($y_track, $y_n) + $li}]
 set b_right [expr {[draw::track [expr {int(ceil(($b_n - $pin_a) / $site))}]] + $li}]
 set pad_x [expr {$y_right + $li_space + $li}]
 set pad_rest [expr {$gate_y - $half_gate - $poly_space - $pad_width}]
@@ -160,5 +161,5 @@ draw::net_label x locali $x_riser $pad_li_bottom [expr {$x_riser + 2.0 * $li}] $
 draw::rect locali [expr {$pin_a - $li}] $pad_li_bottom $a_right $pad_li_top
 draw::pin A locali [expr {$pin_a - $li}] $low [expr {$pin_a + $li}] $high
 draw::pin B locali [expr {$b_n - $li}] $n_li_bottom $b_right [expr {$lane_bottom - $li_space}]
-draw::pin Y locali $y_wire $n_li_bottom $y_right $output_li_top
+draw::pin Y locali [expr {min($y_wire, $y_track - $li)}] $n_li_bottom $y_right $output_li_top
 draw::rail_pins

@@ -80,21 +80,21 @@ in the step below it. The hand limits are those of the section below, from
      - 0.42
      - 2.079
      - 10
-     - 15.2
+     - 15.6
      - 0.845
    * - ss, 1.60 V, 100 C
      - 0.6841
      - 0.42
      - 1.629
      - 5
-     - 7.4
+     - 8.7
      - 0.733
    * - fs (slow n, fast p), 1.80 V, 25 C
      - 0.6841
      - 0.42
      - 1.629
      - 5
-     - 6.8
+     - 7.3
      - 0.645
 
 The margin holds the row's 1.5 at every corner, with least room at ss and
@@ -116,21 +116,21 @@ from one run per corner of ``python3 studies/dcvsl_load.py --corner CORNER
      - 0.9626
      - 2.292
      - 5
-     - 6.5
+     - 5.1
      - 0.845
      - 0.664
    * - ss, 1.60 V, 100 C
      - 0.7543
      - 1.796
      - 7
-     - 10.4
+     - 7.6
      - 0.733
      - 0.678
    * - fs (slow n, fast p), 1.80 V, 25 C
      - 0.7543
      - 1.796
      - 7
-     - 8.1
+     - 7.6
      - 0.645
      - 0.429
 

@@ -75,8 +75,8 @@ its supply contact with the inverter pfet next to it.
 
 Every gate that needs a pad gets one in the channel at INV_1's level. A
 contact whose net rises to a met1 track keeps li1 spacing to the pads on
-both sides, which sets the gate pitch at 0.46 to 0.68 um instead of the
-device generator's 0.44 um. B_N's two gates and C's two gates join on a
+both sides, which sets the gates beside such a contact further apart than
+the 0.42 um contacted pitch. B_N's two gates and C's two gates join on a
 poly bar above the pads between them, and B's and C_N's on met1. The nets
 use the five met1 tracks as follows.
 
@@ -101,9 +101,9 @@ tracks that its column leaves free. ``scripts/pin_access.tcl`` counts 2 to
 4 access points a pin.
 
 The cell is 24 sites (11.04 um) wide, 26.2752 um2 against 23.7728 um2 for
-xor3_1, a ratio of 1.11. The tree's two strips span 7.20 um from the first
+xor3_1, a ratio of 1.11. The tree's two strips span 7.17 um from the first
 contact to the last, where one strip of ten gates at the generator's pitch
-would span 4.40 um, because of the risers' pitch and the gap between the
+would span 4.20 um, because of the risers' pitch and the gap between the
 strips.
 
 Characterisation
@@ -144,29 +144,29 @@ over the arcs from all six inputs.
      - tt, 1.80 V, 25 C
      - ss, 1.60 V, 100 C
    * - S rise delay (ps), from A
-     - 329.3
-     - 600.5
+     - 327.4
+     - 596.7
    * - S fall delay (ps), from A
-     - 608.0
-     - 1108.9
+     - 605.2
+     - 1103.7
    * - S_N rise delay (ps), from A
-     - 310.2
-     - 554.3
+     - 309.7
+     - 553.5
    * - S_N fall delay (ps), from A
-     - 605.6
-     - 1123.3
+     - 602.7
+     - 1117.6
    * - S rise transition (ps), from A
-     - 244.5
-     - 421.5
+     - 243.0
+     - 418.8
    * - S fall transition (ps), from B
-     - 100.9
-     - 151.2
+     - 100.1
+     - 149.9
    * - Input capacitance, A, A_N, B, B_N, C, C_N (fF)
      - 1.21, 1.25, 2.38, 2.18, 2.00, 2.23
-     - 1.18, 1.21, 2.28, 2.10, 1.98, 2.21
+     - 1.18, 1.21, 2.27, 2.10, 1.98, 2.21
    * - Mean leakage over the legal states (pW)
      - 7.35
-     - 32.3
+     - 31.6
 
 An output falls in two steps. The tree first pulls the other node down
 against its load, and only then does that node's load pull this output's

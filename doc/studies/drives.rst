@@ -19,32 +19,38 @@ Cells
    * - INV_2
      - Y = !A
      - INV_1's pair in two fingers around a shared drain
-     - 4
-     - 4.3792
+     - 3
+     - 3.2844
    * - BUF_2
      - X = A
      - INV_1's pair on A, driving two fingers of it
-     - 6
-     - 6.5688
+     - 4
+     - 4.3792
    * - CONB
      - HI = 1, LO = 0
      - a pfet from VPWR to HI gated by LO, and an nfet from VGND to LO gated by HI
      - 4
      - 4.3792
 
-INV_2's two gate columns stand at the contacted pitch of Magic's device
-generator, 0.44 um, with a source at each end and the shared drain between
-them. That diffusion is 1.17 um long, and with the 0.135 um gap that each
-side edge keeps it needs 1.44 um, more than three sites (1.38 um). Four
-sites is therefore the least width, and A's pad fits beside the first
-source within them.
+INV_2's two gate columns stand at the template's contacted gate pitch,
+0.42 um, with a source at each end and the shared drain between them. That
+diffusion is 1.09 um long, and with the 0.135 um gap that each side edge
+keeps it needs 1.36 um, which three sites (1.38 um) hold. A has no column
+of its own. Its poly contact sits in the mid-row channel over the left
+source, at INV_1's distance from the edge, and the poly runs on through the
+channel to both gates. A's pin is the li1 round that contact on the left
+li1 track. The left source's contacts are cut short above and below the
+pin, so that it spans two met1 tracks.
 
-BUF_2 puts both stages in one diffusion strip. The first stage's supply
-contacts serve the second stage's first finger too. a_n crosses the
-channel on li1 to a pad on the second stage's first gate, which keeps the
-poly spacing to A's gate, so X stands 0.1 um further from that gate than
-the generator's pitch. The supply contacts at the right end are short, so
-that X's pin reaches the next li1 track between them.
+BUF_2 puts both stages in one diffusion strip, in which the first stage's
+supply contacts serve the second stage's first finger too. The strip's
+seven columns stand at the contacted gate pitch, so it is 1.51 um long and
+needs more than three sites with its edge gaps. A's pad sits on A's own
+gate in the mid-row channel, and A's pin runs up the middle supply column
+between that column's contacts, which are cut short. a_n's two drains join
+on li1 at the left edge, past A's pad, and a met1 jumper carries a_n over
+both pins to its pad beside the second X gate, right of X's pin. That pad
+also fits within the four sites.
 
 CONB's devices each hold the other's gate, so the pair settles with HI at
 VDD and LO at ground, and no input or output of the block is wired to a
@@ -65,38 +71,38 @@ at an input slew of 0.1 ns and a load of 16 fF.
      - INV_2
      - BUF_2
    * - Rise delay, tt (ps)
-     - 198.7
+     - 198.5
      - 118.4
-     - 152.9
+     - 153.3
    * - Fall delay, tt (ps)
-     - 95.8
+     - 95.7
      - 61.8
-     - 150.9
+     - 152.8
    * - Rise transition, tt (ps)
-     - 387.8
-     - 199.3
-     - 203.5
+     - 387.1
+     - 199.0
+     - 201.9
    * - Fall transition, tt (ps)
-     - 153.0
-     - 82.9
-     - 96.2
+     - 152.8
+     - 82.8
+     - 96.8
    * - Rise delay, ss (ps)
-     - 272.7
-     - 159.0
-     - 218.7
+     - 272.2
+     - 158.9
+     - 219.2
    * - Fall delay, ss (ps)
-     - 138.5
-     - 86.4
-     - 216.6
+     - 138.2
+     - 86.3
+     - 219.3
    * - Input capacitance, tt (fF)
      - 2.21
-     - 4.06
-     - 2.45
+     - 3.87
+     - 2.18
 
 INV_2 cuts INV_1's delay into 16 fF by 40 % on the rise and 35 % on the
-fall at tt. BUF_2's two stages cost more delay than INV_2 at this load but
-take little more input capacitance than INV_1, and its output transitions
-are close to INV_2's.
+fall at tt. BUF_2's two stages cost more delay than INV_2 at this load, but
+its input capacitance is slightly less than INV_1's, and its output
+transitions are close to INV_2's.
 
 ``studies/probes/tie_pull_down.sp`` holds CONB's LO and INV_1's Y, with A
 high, at VDD/2 at ss (1.60 V, 100 C) on the extracted netlists. Both pull

@@ -44,10 +44,11 @@ data inputs, so one output inverter restores X where the first drawing
 needed two. This is the smallest structure that keeps the transmission gates
 and puts every pin on a gate, 12 devices against 10. A buffer of two
 inverters on each data input in front of the first drawing would take 14.
-The data inverters have the shared column's widths, as INV_1 does. A make of
-the cell with minimum devices there (0.42 um each) gave an A0 to X fall of
-252 ps at tt and 433 ps at ss (0.1 ns, 4 fF), against 190 ps and 304 ps at
-the widths drawn, for 0.5 fF more on each data pin.
+The data inverters have the shared column's widths, as INV_1 does. On the
+0.44 um pitch build at commit 6d3bfa1, a make of the cell with minimum
+devices there (0.42 um each) gave an A0 to X fall of 252 ps at tt and 433 ps
+at ss (0.1 ns, 4 fF), against 190 ps and 304 ps at the widths drawn, for
+0.5 fF more on each data pin.
 
 Layout
 ------
@@ -68,13 +69,13 @@ and a1_n carry labels.
    * - Part
      - Width (um)
    * - Left strip, A0 and S inverters
-     - 1.39
+     - 1.34
    * - Crossed pair
-     - 1.17
+     - 1.09
    * - Right strip, A1 and output inverters
-     - 1.69
+     - 1.76
    * - Two gaps between strips and two edge margins
-     - 0.81
+     - 0.87
 
 The cell is 11 sites wide (5.06 um), 12.0428 um2 against 11.26 um2 for
 sky130_fd_sc_hd mux2_1, a ratio of 1.07. The 0.8 target is missed by 0.27,
@@ -82,7 +83,7 @@ where the first drawing (9 sites, 0.875) missed it by 0.075. The two data
 inverters add a gate column and a pad each, and the output stage loses one
 inverter. The output pad must keep the poly spacing to A1's pad and the li1
 spacing to the A1 pin, and the X wire beyond it must reach an li1 track, so
-the cell needs at least 4.87 um, past the 4.60 um of 10 sites. ``tgmux2_pin_swap`` in ``tests/faults/`` exchanges S and A0 in the
+the cell needs at least 4.85 um, past the 4.60 um of 10 sites. ``tgmux2_pin_swap`` in ``tests/faults/`` exchanges S and A0 in the
 generator's pin labels and the schematic together, and sign-off's ``logic``
 check catches it.
 
@@ -99,37 +100,37 @@ the first drawing (commit 12a639d) and of this tree:
      - ss, redrawn (ps)
    * - S to X with A0 high, X rising
      - 200.1
-     - 219.7
+     - 218.9
      - 312.8
-     - 349.6
+     - 347.9
    * - S to X with A0 high, X falling
      - 166.8
-     - 168.9
+     - 168.4
      - 270.3
-     - 281.2
+     - 280.0
    * - S to X with A1 high, X rising
      - 195.4
-     - 126.4
+     - 125.9
      - 318.4
-     - 192.7
+     - 191.8
    * - S to X with A1 high, X falling
      - 260.2
-     - 178.1
+     - 177.6
      - 427.5
-     - 285.1
+     - 283.9
    * - A0 to X, X rising
      - 155.8
-     - 153.5
+     - 152.7
      - 251.6
-     - 240.3
+     - 238.8
    * - A0 to X, X falling
      - 170.2
-     - 189.8
+     - 188.3
      - 274.3
-     - 304.1
+     - 301.3
 
-The slowest select arc is 16 % faster at tt and 18 % faster at ss. The A0
-fall arc is 12 % slower at tt and 11 % slower at ss, because its path now
+The slowest select arc is 16 % faster at tt and 19 % faster at ss. The A0
+fall arc is 11 % slower at tt and 10 % slower at ss, because its path now
 holds the data inverter, which the first drawing left to the driver outside
 the cell. A0's capacitance falls from 4.50 fF to 2.07 fF at tt.
 
@@ -170,9 +171,12 @@ inputs as if they were its pass inputs. The output then calls their paths
 pass paths. This runs the gate-path method on a cell that has no pass input
 left. With ``--schematic CDL`` as well, the held cell is that schematic,
 each device given the diffusion area and perimeter of one contacted end
-(0.29 um long, as Magic extracts it), characterised at the corner with
-INV_1 into a Liberty file of the run's own, so that a cell's inputs can be
-judged before it is drawn (``doc/studies/tgsum3.rst``).
+(0.26 um long, as Magic extracts it at the contacted pitch of
+``doc/template.rst``), characterised at the corner with INV_1 into a Liberty
+file of the run's own, so that a cell's inputs can be judged before it is
+drawn (``doc/studies/tgsum3.rst``). The runs before drawing that
+``doc/studies/tgsum3.rst`` and ``doc/studies/ptand3.rst`` quote took 0.29 um,
+Magic's length at the 0.44 um pitch.
 
 Results
 -------
@@ -189,27 +193,27 @@ PTNAND2_1's worst path is given beside it.
      - Worst path
      - PTNAND2_1's worst path
    * - tt
-     - 7.52
+     - 7.46
      - B to X of PTAND3_1 with A high and C held high, input rising:
-       OpenSTA 517.7 ps, ngspice 559.8 ps
-     - B to Y with A high, input rising, 3.00 %
+       OpenSTA 514.5 ps, ngspice 556.0 ps
+     - B to Y with A high, input rising, 3.03 %
    * - ss
-     - 4.33
+     - 4.23
      - B to X of PTAND3_1 with A high and C held high, input rising:
-       OpenSTA 1403.4 ps, ngspice 1466.9 ps
-     - B to Y with A high, input rising, 3.45 %
+       OpenSTA 1392.5 ps, ngspice 1454.0 ps
+     - B to Y with A high, input rising, 3.38 %
    * - fs
-     - 3.09
+     - 2.98
      - B to X of PTAND3_1 with A high and C held high, input rising:
-       OpenSTA 1325.2 ps, ngspice 1367.5 ps
-     - A to Y with B high, input rising, 1.54 %
+       OpenSTA 1317.5 ps, ngspice 1357.9 ps
+     - A to Y with B high, input rising, 1.52 %
 
 The bench no longer times a select path, so the gate-path method ran once by
 hand on each drawing, with S switching and INV_1 holding A0 and A1: ``python3
-studies/pass_driver.py --corner CORNER --hold TGMUX2_1=A0,A1`` on this tree,
-and ``python3 studies/pass_driver.py --corner CORNER`` on a build of commit
-12a639d, where A0 and A1 were pass inputs. The table gives the worst select
-path of each.
+studies/pass_driver.py --corner CORNER --hold TGMUX2_1=A0,A1`` on the 0.44 um
+pitch build at commit 6d3bfa1, and ``python3 studies/pass_driver.py --corner
+CORNER`` on a build of commit 12a639d, where A0 and A1 were pass inputs. The
+table gives the worst select path of each.
 
 .. list-table::
    :header-rows: 1
@@ -242,4 +246,4 @@ with no pass input, each of which stops the study, a ``--hold`` that names
 an unknown cell, a pin that is not an input or no pin list, and a schematic
 that is missing, lacks the subcircuit or holds a device line it cannot read,
 each of which fails. One test checks a converted device against Magic's
-extraction of INV_1.
+extraction of INV_1 at the 0.44 um pitch.

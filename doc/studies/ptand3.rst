@@ -98,13 +98,13 @@ PTNAND2_1 of this tree.
      - nfet alone: state, current (pA), ratio
      - transmission gate: state, current (pA), ratio
    * - tt
-     - 011, 44.47, 57.98
+     - 011, 42.48, 55.39
      - 100, 6.40, 8.34
    * - ss
-     - 011, 68.42, 28.58
-     - 111, 18.65, 7.79
+     - 011, 64.92, 28.02
+     - 111, 17.83, 7.70
    * - fs
-     - 011, 52.47, 61.69
+     - 011, 49.97, 58.75
      - 100, 6.97, 8.19
 
 Pfet sizes
@@ -137,7 +137,7 @@ CORNER`` gives that current at 1.80 V.
      - 1.15
 
 With every inner pfet at 0.42 by 0.15 um (``studies/probes/PTAND3_1_short_pfets.cdl``),
-the same run gives ratios of 13.79 (tt), 7.63 (ss) and 13.48 (fs), with A
+the same run gives ratios of 13.79 (tt), 7.54 (ss) and 13.48 (fs), with A
 high and B and C low the worst state at tt and fs. Its current then comes
 from four low diffusions under a high gate: a_n at MPA, abc at MREST, X at
 MPX, and both sides of MPASSBP. MPA and MPB are therefore 0.55 um wide, and
@@ -167,9 +167,9 @@ cell of the first drawing, without MPASSBP and with 0.42 um inverter pfets
 and a 0.15 um restorer, was 13 sites wide, and only 0.005 um was left over
 in it. At 15 sites the run from C's contact to the right edge (MPASSBP's
 pad, the bc riser, the MPASSA, MLOWA and MNA strip and MPA's junction)
-takes 3.23 um, and C's contact can sit no further left than 3.625 um,
-where B's pin keeps li1 spacing to C's riser. The sum, 6.855 um, is more
-than the 6.44 um of 14 sites.
+takes 3.10 um, and C's contact can sit no further left than 3.58 um,
+where B's pin keeps li1 spacing to C's pin. The sum, 6.68 um, is more than
+the 6.44 um of 14 sites.
 
 Every signal pin holds two access points or more in
 ``scripts/pin_access.tcl``'s count (A 2, B 2, C 2, X 5). That count leaves
@@ -203,22 +203,22 @@ of this tree.
      - Worst state, current (pA), over INV_1 (limit 10)
    * - tt, 1.80 V, 25 C
      - MPASSA and MPASSB, 0.088
-     - 0.282
+     - 0.280
      - 100, 6.40, 8.34
    * - ss, 1.60 V, 100 C
      - MPASSA and MPASSB, 0.116
-     - 0.476
-     - 111, 17.11, 7.15
+     - 0.473
+     - 111, 16.41, 7.08
    * - fs, 1.80 V, 25 C
      - MPASSA and MPASSB, 0.125
-     - 0.318
+     - 0.317
      - 100, 6.97, 8.19
 
 PTAND3_1 sets the library's ``static_current`` figure at every corner and
-its ``restorer_flip`` figure at ss, where X takes 0.476 ns against
-PTNAND2_1's 0.309 ns. ``ptand3_no_restorer`` in ``tests/faults/`` deletes
+its ``restorer_flip`` figure at ss, where X takes 0.473 ns against
+PTNAND2_1's 0.306 ns. ``ptand3_no_restorer`` in ``tests/faults/`` deletes
 MREST from the generator and the schematic, and sign-off's ``faults`` check
-catches it through the static-current row, with a ratio of 344,503 at fs.
+catches it through the static-current row, with a ratio of 346,416 at fs.
 
 Restorer range and static current
 ---------------------------------
@@ -237,22 +237,24 @@ netlist, and reports the widest width before either restorer row fails.
    * - tt
      - 0.42 to 1.77
      - 0.471
-     - 0.901
+     - 0.898
    * - ss
      - 0.42 to 1.37
      - 0.345
-     - 0.960
+     - 0.956
    * - fs
      - 0.42 to 1.22
      - 0.438
-     - 0.652
+     - 0.650
    * - sf
      - 0.42 to 2.32
      - 0.434
-     - 0.990
+     - 0.987
 
-The worst path is MPASSA and MPASSB with C's driver at every corner. One
-step wider, the pull row fails at tt and fs and the flip row at ss and sf.
+The worst path is MPASSA and MPASSB with C's driver at every corner. The
+study prints no figure past the widest width. One step wider, on the 0.44 um
+pitch build at commit 6d3bfa1, which gave the same widths, the pull row
+failed at tt and fs and the flip row at ss and sf.
 The shipped 0.42 um leaves a width margin of 2.9 at fs, the tightest corner.
 
 ``python3 studies/restorer.py static`` runs the static-current bench on the
@@ -268,18 +270,18 @@ and C high at the end of the run.
      - abc with and without (V)
    * - tt
      - 100, 6.40, 8.34
-     - 111, 9,750, 12,712
+     - 111, 9,830, 12,818
      - 1.800 and 1.290
    * - ss
-     - 111, 17.09, 7.14
-     - 111, 14,361, 5,998
+     - 111, 16.38, 7.07
+     - 111, 14,477, 6,248
      - 1.600 and 1.145
    * - fs
      - 100, 6.97, 8.19
-     - 111, 293,469, 345,006
+     - 111, 295,074, 346,893
      - 1.800 and 1.207
 
-At ss the study's worst state reads 17.09 pA against sign-off's 17.11 pA;
+At ss the study's worst state reads 16.38 pA against sign-off's 16.41 pA;
 at tt and fs the two agree in every printed digit.
 
 Pass input
@@ -301,14 +303,14 @@ rise with A high and C held high by INV_1, through the transmission gate.
      - Worst path, OpenSTA, ngspice, error
      - C driven by INV_1, input falling: OpenSTA, ngspice
    * - tt
-     - B rising: 517.7 ps, 559.8 ps, 7.52 %
-     - 584.5 ps, 582.2 ps
+     - B rising: 514.5 ps, 556.0 ps, 7.46 %
+     - 579.8 ps, 577.7 ps
    * - ss
-     - B rising: 1403.4 ps, 1466.9 ps, 4.33 %
-     - 1490.1 ps, 1492.2 ps
+     - B rising: 1392.5 ps, 1454.0 ps, 4.23 %
+     - 1476.0 ps, 1477.9 ps
    * - fs
-     - B rising: 1325.2 ps, 1367.5 ps, 3.09 %
-     - 1367.4 ps, 1373.6 ps
+     - B rising: 1317.5 ps, 1357.9 ps, 2.98 %
+     - 1357.7 ps, 1363.3 ps
 
 Comparison with and3_1
 ----------------------
@@ -331,33 +333,34 @@ load:
      - 16.42, 6.256
      - 2.625 miss
    * - Rise delay (ps)
-     - 517.6, 171.1
-     - 3.025 miss
-     - 1409, 291.2
-     - 4.838 miss
+     - 514.3, 171.1
+     - 3.006 miss
+     - 1398, 291.2
+     - 4.801 miss
    * - Fall delay (ps)
-     - 315.0, 193.0
+     - 314.5, 193.0
+     - 1.630 miss
+     - 493.3, 302.2
      - 1.632 miss
-     - 494.6, 302.2
-     - 1.637 miss
    * - Energy (fJ)
-     - 82.19, 36.57
-     - 2.247 miss
-     - 67.26, 28.75
-     - 2.339 miss
+     - 82.03, 36.57
+     - 2.243 miss
+     - 67.06, 28.75
+     - 2.332 miss
    * - Leakage (pW)
-     - 8.809, 3.944
+     - 8.808, 3.944
      - 2.233 miss
-     - 21.58, 6.776
-     - 3.185 miss
+     - 20.69, 6.776
+     - 3.053 miss
 
 X rises when abc, climbing through two pass stages towards VDD less a
 threshold, crosses the switching level of the inverter that it drives; only
 then does abc_n fall and MREST finish the climb. That crawl sets the rise
-delay, which at ss, with 1.60 V and slower nfets, reaches 1.41 ns. PTNAND2_1's x rises the same way through one pass stage, and its output
-fall is 5.3 times nand2_1's at tt. C's capacitance, 10.38 fF against
+delay, which at ss, with 1.60 V and slower nfets, reaches 1.40 ns. PTNAND2_1's x rises the same way through one pass stage, and its output
+fall is 5.3 times nand2_1's at tt. C's capacitance, 10.36 fF against
 1.72 fF, is charge over swing with the network behind it and the restorer
 fight, as for PTNAND2_1's B. The energy counts what C's source delivers
-while A or B toggles with C high, 22.5 fJ of the cycle at tt, since that
-source pays for charging bc and abc through the pass network
-(``doc/characterisation.rst``, Power accounting).
+while A or B toggles with C high, since that source pays for charging bc
+and abc through the pass network (``doc/characterisation.rst``, Power
+accounting). That part was 22.5 fJ of the cycle at tt on the 0.44 um pitch
+build at commit 6d3bfa1, and the study gives it for no other build.

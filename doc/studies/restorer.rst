@@ -102,17 +102,17 @@ after B falls.
      - x high and low (V)
    * - tt, 1.80 V, 25 C
      - 0.121
-     - 0.200
+     - 0.198
      - 5.97
      - 1.80 and 0.00
    * - ss, 1.60 V, 100 C
      - 0.122
-     - 0.309
-     - 3.34
+     - 0.306
+     - 3.31
      - 1.60 and 0.00
    * - fs, 1.80 V, 25 C
      - 0.188
-     - 0.216
+     - 0.214
      - 6.19
      - 1.80 and 0.00
 
@@ -120,7 +120,7 @@ In every case the path through MPASS and the INV_1 driver is the worse one.
 The worst static-current state is A high and B low at tt and fs, and A low
 and B high at ss. ``ptnand2_no_restorer`` in ``tests/faults/`` deletes MREST
 from the generator and the schematic, and sign-off's ``faults`` check catches
-it through the static-current row, with a ratio of 305,820 at fs.
+it through the static-current row, with a ratio of 305,563 at fs.
 
 Studies
 -------
@@ -151,22 +151,24 @@ table gives PTNAND2_1's part of its output on the build of this tree.
    * - tt
      - 0.42 to 1.12
      - 0.477
-     - 0.517
+     - 0.513
    * - ss
      - 0.42 to 0.92
      - 0.460
-     - 0.743
+     - 0.737
    * - fs
      - 0.42 to 0.77
      - 0.464
-     - 0.371
+     - 0.368
    * - sf
      - 0.42 to 1.47
      - 0.442
-     - 0.625
+     - 0.621
 
-One step wider, the pull row fails on the MPASS path at tt, ss and fs, the
-flip row at ss, and the flip row alone at sf, where Y takes 1.16 ns to rise.
+The study prints no figure past the widest width. One step wider, on the
+0.44 um pitch build at commit 6d3bfa1, which gave the same widths, the pull
+row failed on the MPASS path at tt, ss and fs, the flip row at ss, and the
+flip row alone at sf, where Y took 1.16 ns to rise.
 The narrowest pfet, 0.42 um, is shipped. It leaves a width margin of 1.8 at
 fs, the tightest corner.
 
@@ -248,21 +250,21 @@ of this tree. Its ratio with MREST is PTNAND2_1's in the Benches table.
      - x with and without (V)
    * - tt
      - 4.58
-     - 8,284
+     - 8,278
      - 0.767
-     - 10,801
+     - 10,794
      - 1.800 and 1.298
    * - ss
-     - 8.00
-     - 12,106
-     - 2.394
-     - 5,056
+     - 7.68
+     - 12,089
+     - 2.317
+     - 5,218
      - 1.600 and 1.155
    * - fs
      - 5.27
-     - 262,123
+     - 261,907
      - 0.851
-     - 308,155
+     - 307,901
      - 1.800 and 1.215
 
 The restored state's transient current, ``state11_pa``, agrees with

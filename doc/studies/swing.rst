@@ -32,8 +32,8 @@ transient options, as the characteriser sets them. Each cell runs one
 transient. Ideal sources apply every legal input vector in Gray order of
 the inputs, the first input the most significant, with 0.1 ns ramps, and
 hold each vector for 10 ns. The slowest 50 % delay of the library at 4 fF is
-PTNAND2_1's fall at ss, 1.01 ns, so each node has had ten times that to
-settle. Each output carries 4 fF. The print step and the largest time step
+PTAND3_1's rise at ss, 1.39 ns, so each node has had over seven times that
+to settle. Each output carries 4 fF. The print step and the largest time step
 are the characteriser's for that wait, 0.01 ns and 0.1 ns.
 
 Every labelled node and every output is sampled at the end of each vector's
@@ -118,23 +118,23 @@ TGSUM3_1    X      output  tt      0.0000       0.00   1.8000       100.00  full
 TGSUM3_1    X      output  ss      0.0000       0.00   1.6000       100.00  full
 TGSUM3_1    X      output  fs      0.0000       0.00   1.8000       100.00  full
 DCVSLSUM_1  q      inner   tt      0.0000       0.00   1.7998       99.99   full
-DCVSLSUM_1  q      inner   ss      0.0000       0.00   1.5996       99.97   full
+DCVSLSUM_1  q      inner   ss      0.0000       0.00   1.5996       99.98   full
 DCVSLSUM_1  q      inner   fs      0.0000       0.00   1.7998       99.99   full
 DCVSLSUM_1  q_n    inner   tt      0.0000       0.00   1.7998       99.99   full
 DCVSLSUM_1  q_n    inner   ss      0.0000       0.00   1.5996       99.98   full
 DCVSLSUM_1  q_n    inner   fs      0.0000       0.00   1.7998       99.99   full
-DCVSLSUM_1  x0     inner   tt      0.0000       0.00   1.1008       61.16   reduced
-DCVSLSUM_1  x0     inner   ss      0.0000       0.00   0.9266       57.91   reduced
-DCVSLSUM_1  x0     inner   fs      0.0000       0.00   1.0132       56.29   reduced
-DCVSLSUM_1  x1     inner   tt      0.0000       0.00   1.1082       61.57   reduced
-DCVSLSUM_1  x1     inner   ss      0.0000       0.00   0.9350       58.43   reduced
-DCVSLSUM_1  x1     inner   fs      0.0000       0.00   1.0214       56.74   reduced
-DCVSLSUM_1  y0     inner   tt      0.0000       0.00   1.1331       62.95   reduced
-DCVSLSUM_1  y0     inner   ss      0.0000       0.00   0.9542       59.64   reduced
-DCVSLSUM_1  y0     inner   fs      0.0000       0.00   1.0477       58.21   reduced
-DCVSLSUM_1  y1     inner   tt      0.0000       0.00   1.1385       63.25   reduced
-DCVSLSUM_1  y1     inner   ss      0.0000       0.00   0.9606       60.04   reduced
-DCVSLSUM_1  y1     inner   fs      0.0000       0.00   1.0532       58.51   reduced
+DCVSLSUM_1  x0     inner   tt      0.0000       0.00   1.1011       61.17   reduced
+DCVSLSUM_1  x0     inner   ss      0.0000       0.00   0.9268       57.93   reduced
+DCVSLSUM_1  x0     inner   fs      0.0000       0.00   1.0135       56.31   reduced
+DCVSLSUM_1  x1     inner   tt      0.0000       0.00   1.1087       61.59   reduced
+DCVSLSUM_1  x1     inner   ss      0.0000       0.00   0.9355       58.47   reduced
+DCVSLSUM_1  x1     inner   fs      0.0000       0.00   1.0219       56.77   reduced
+DCVSLSUM_1  y0     inner   tt      0.0000       0.00   1.1333       62.96   reduced
+DCVSLSUM_1  y0     inner   ss      0.0000       0.00   0.9544       59.65   reduced
+DCVSLSUM_1  y0     inner   fs      0.0000       0.00   1.0478       58.21   reduced
+DCVSLSUM_1  y1     inner   tt      0.0000       0.00   1.1388       63.27   reduced
+DCVSLSUM_1  y1     inner   ss      0.0000       0.00   0.9609       60.06   reduced
+DCVSLSUM_1  y1     inner   fs      0.0000       0.00   1.0534       58.52   reduced
 DCVSLSUM_1  S      output  tt      0.0000       0.00   1.8000       100.00  full
 DCVSLSUM_1  S      output  ss      0.0000       0.00   1.6000       100.00  full
 DCVSLSUM_1  S      output  fs      0.0000       0.00   1.8000       100.00  full
@@ -154,7 +154,7 @@ CONB        HI     output  tt      never low    -      1.8000       100.00  full
 CONB        HI     output  ss      never low    -      1.6000       100.00  full
 CONB        HI     output  fs      never low    -      1.8000       100.00  full
 CONB        LO     output  tt      0.0000       0.00   never high   -       full
-CONB        LO     output  ss      -0.0000      -0.00  never high   -       full
+CONB        LO     output  ss      0.0000       0.00   never high   -       full
 CONB        LO     output  fs      -0.0000      -0.00  never high   -       full
 PTAND3_1    a_n    inner   tt      0.0000       0.00   1.8000       100.00  full
 PTAND3_1    a_n    inner   ss      0.0000       0.00   1.6000       100.00  full
@@ -185,7 +185,7 @@ of it. They are the only reduced swings of the library. Each of them drives
 a diffusion of the tree and no gate, so no stage conducts in both devices
 because of it. x1 and y1 carry no label in the layout, and the study finds
 them because ``signoff extract`` names them after the schematic. Each corner
-took 5.5 to 6.8 s of wall time.
+took 8.6 to 9.0 s of wall time.
 
 Hand calculation
 ----------------
@@ -238,9 +238,10 @@ this tree. The drop is VDD less x.
 The body term adds 0.120 V to Vt at the hand x, and without it the hand x
 would be 1.125 V. The simulated x lies above the hand figure because MPASS's
 subthreshold current goes on charging x past VDD less Vt. With ``--hold
-100`` the same command gave x = 1.228 V. ``tests/test_swing.py`` requires
-the hand drop within a factor of 1.4 of the simulated one, so that a factor
-of 2 in Vt fails it.
+100`` the same command gave x = 1.228 V on the 0.44 um pitch build at
+commit 6d3bfa1, whose figures at 10 ns equal those above.
+``tests/test_swing.py`` requires the hand drop within a factor of 1.4 of the
+simulated one, so that a factor of 2 in Vt fails it.
 
 Tests
 -----

@@ -131,23 +131,23 @@ B and C.
      - tt, 1.80 V, 25 C
      - ss, 1.60 V, 100 C
    * - Rise delay (ps), from B
-     - 444.9
-     - 734.3
+     - 442.0
+     - 728.8
    * - Fall delay (ps), from B
-     - 412.6
-     - 671.8
+     - 409.9
+     - 666.8
    * - Rise transition (ps), from C
-     - 126.3
-     - 183.6
+     - 125.3
+     - 182.0
    * - Fall transition (ps), from C
-     - 104.8
-     - 147.8
+     - 104.2
+     - 146.8
    * - Input capacitance, A, B and C (fF)
-     - 3.36, 2.08 and 2.18
-     - 3.27, 2.03 and 2.13
+     - 3.36, 2.09 and 2.19
+     - 3.27, 2.04 and 2.14
    * - Mean leakage (pW)
      - 20.6
-     - 39.1
+     - 37.5
 
 B's paths are the slowest, through two inverters, the first pair, the
 restoring inverter, the second pair's select and the output inverter. The
@@ -156,6 +156,7 @@ rails at tt, ss and fs.
 
 TGSUM3_1 has six timing arcs of two side states each, and each state
 takes its own 7 by 7 grid. In ``make -j8`` of this tree on an 8-core
-machine, with the three corners side by side, it took 481 s at tt, 500 s at
-ss and 485 s at fs, of corner totals of 565, 586 and 569 s of wall time,
-and as much CPU time.
+machine, with the three corners and the two sessions of the hd comparison
+side by side, it took 93.8 s at tt, 91.4 s at ss and 100.1 s at fs. The
+corners took 278.3, 272.7 and 292.3 s of wall time in all, and 273.4, 267.5
+and 287.0 s of CPU time.

@@ -36,8 +36,8 @@ sign-off runs DRC and LVS on its GDS.
 | TGMUX2_1 | X = S ? A1 : A0, inner inverters on every input, two transmission gates and a static output stage (`doc/studies/pass_driver.rst`) | 11 | 12.0428 |
 | TGSUM3_1 | X = A ^ B ^ C, two transmission-gate multiplexers in series with a restored P = A ^ B between them (`doc/studies/tgsum3.rst`) | 22 | 24.0856 |
 | DCVSLSUM_1 | S = A ^ B ^ C and S_N = !S from dual-rail inputs A, A_N, B, B_N, C and C_N, an nfet tree for each rail, the two sharing their inner nodes, cross-coupled pfet loads and an output inverter on each side (`doc/studies/dcvslsum.rst`) | 24 | 26.2752 |
-| INV_2 | Y = !A, INV_1's devices in two fingers (`doc/studies/drives.rst`) | 4 | 4.3792 |
-| BUF_2 | X = A, INV_1's pair driving two fingers of it (`doc/studies/drives.rst`) | 6 | 6.5688 |
+| INV_2 | Y = !A, INV_1's devices in two fingers (`doc/studies/drives.rst`) | 3 | 3.2844 |
+| BUF_2 | X = A, INV_1's pair driving two fingers of it (`doc/studies/drives.rst`) | 4 | 4.3792 |
 | CONB | HI = 1 and LO = 0 through a pfet and an nfet, each gated by the other's output, a tie cell (`doc/studies/drives.rst`) | 4 | 4.3792 |
 | PTAND3_1 | X = A & B & C, a nested pass network with a transmission gate in its first stage, a level restorer and two output inverters (`doc/studies/ptand3.rst`) | 15 | 16.422 |
 | TAP | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 |
