@@ -210,9 +210,9 @@ PTNAND2_1's worst path is given beside it.
 
 The bench no longer times a select path, so the gate-path method ran once by
 hand on each drawing, with S switching and INV_1 holding A0 and A1: ``python3
-studies/pass_driver.py --corner CORNER --hold TGMUX2_1=A0,A1`` on the 0.44 um
-pitch build at commit 6d3bfa1, and ``python3 studies/pass_driver.py --corner
-CORNER`` on a build of commit 12a639d, where A0 and A1 were pass inputs. The
+studies/pass_driver.py --corner CORNER --hold TGMUX2_1=A0,A1`` on the build
+of this tree, and ``python3 studies/pass_driver.py --corner CORNER`` on a
+build of commit 12a639d, where A0 and A1 were pass inputs. The
 table gives the worst select path of each.
 
 .. list-table::
@@ -223,16 +223,16 @@ table gives the worst select path of each.
      - Redrawn: path, OpenSTA, ngspice, error
    * - tt
      - A1 high, S rising: 195.4 ps, 225.2 ps, 13.25 %
-     - A1 high, S falling: 178.1 ps, 177.7 ps, 0.22 %
+     - A1 high, S falling: 177.6 ps, 177.1 ps, 0.24 %
    * - ss
      - A0 high, S falling: 312.9 ps, 369.3 ps, 15.27 %
-     - A0 high, S rising: 281.1 ps, 282.8 ps, 0.58 %
+     - A0 high, S rising: 280.0 ps, 281.6 ps, 0.59 %
    * - fs
      - A0 high, S falling: 182.7 ps, 211.4 ps, 13.59 %
-     - A0 high, S rising: 181.0 ps, 181.5 ps, 0.27 %
+     - A0 high, S rising: 180.3 ps, 180.8 ps, 0.30 %
 
 In the same runs the paths in which INV_1 drives A0 or A1 of the redrawn
-cell stayed within 0.47 % (tt), 1.20 % (ss) and 1.04 % (fs).
+cell stayed within 0.47 % (tt), 1.21 % (ss) and 1.00 % (fs).
 
 Checks of the study
 -------------------

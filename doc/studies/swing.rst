@@ -238,8 +238,7 @@ this tree. The drop is VDD less x.
 The body term adds 0.120 V to Vt at the hand x, and without it the hand x
 would be 1.125 V. The simulated x lies above the hand figure because MPASS's
 subthreshold current goes on charging x past VDD less Vt. With ``--hold
-100`` the same command gave x = 1.228 V on the 0.44 um pitch build at
-commit 6d3bfa1, whose figures at 10 ns equal those above.
+100`` the same command gave x = 1.228 V on the build of this tree.
 ``tests/test_swing.py`` requires the hand drop within a factor of 1.4 of the
 simulated one, so that a factor of 2 in Vt fails it.
 
