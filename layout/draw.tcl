@@ -213,8 +213,7 @@ proc draw::track_left {x} {
 # Width in sites of a cell whose last diffusion contact is centred at x.
 proc draw::sites_past {x} {
     variable T
-    set rules $template::rules
-    set diff_end [expr {[template::value $rules licon_size] / 2.0 + [template::value $rules licon_diff_end]}]
+    set diff_end [dict get $T contacts strip_end]
     return [expr {int(ceil(($x + $diff_end + [dict get $T cell_diff_gap]) / [dict get $T site_width] - 1e-6))}]
 }
 

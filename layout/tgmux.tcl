@@ -44,7 +44,7 @@ proc tgmux::draw {nets {a1_inner 0} {a0_reach 0}} {
     set poly_space [template::value $rules poly_spacing]
     set poly_to_diff [template::value $rules poly_to_diff]
     set offset [draw::contact_offset]
-    set diff_end [expr {$licon / 2.0 + [template::value $rules licon_diff_end]}]
+    set diff_end [dict get $T contacts strip_end]
     set strip_gap [expr {2.0 * $diff_end + [template::value $rules diff_spacing]}]
     lassign [draw::pad_half] pad_width pad_height
 

@@ -209,7 +209,10 @@ proc template::implants {rules vertical height} {
 proc template::contacts {rules gate} {
     set half [expr {[value $rules licon_size] / 2.0}]
     set to_contact [expr {[value $rules licon_to_gate] + $half}]
-    return [dict create         gate_to_contact [round3 $to_contact]         contacted_pitch [round3 [expr {$gate + 2.0 * $to_contact}]]         strip_end [round3 [expr {[value $rules licon_diff_end] + $half}]]]
+    return [dict create \
+        gate_to_contact [round3 $to_contact] \
+        contacted_pitch [round3 [expr {$gate + 2.0 * $to_contact}]] \
+        strip_end [round3 [expr {[value $rules licon_diff_end] + $half}]]]
 }
 
 # Contact spacings that a device generator is set to, checked against the
@@ -217,7 +220,10 @@ proc template::contacts {rules gate} {
 # and along the gate.
 proc template::check_contacts {rules to_contact end side} {
     set half [expr {[value $rules licon_size] / 2.0}]
-    set checks [list         licon.11a [expr {$to_contact - $half}] [value $rules licon_to_gate] "diffusion contact to gate"         licon.5a $end [value $rules licon_diff_end] "diffusion past a contact along the row"         licon.5c $side [value $rules licon_diff_side] "diffusion past a contact along the gate"]
+    set checks [list \
+        licon.11a [expr {$to_contact - $half}] [value $rules licon_to_gate] "diffusion contact to gate" \
+        licon.5a $end [value $rules licon_diff_end] "diffusion past a contact along the row" \
+        licon.5c $side [value $rules licon_diff_side] "diffusion past a contact along the gate"]
     foreach {rule value least what} $checks {
         if {$value < $least - 1e-9} {
             error "template: $what of [round3 $value] um is under $rule ($least um)"
@@ -231,10 +237,8 @@ proc template::check_contacts {rules to_contact end side} {
 # split column is still an estimate.
 proc template::column_types {rules choices vertical} {
     set site [value $rules li1_pitch]
-    set licon [value $rules licon_size]
     set gate [value $choices gate_length]
     set to_ndiff [value $rules polycon_to_ndiff]
-    set diff_end [value $rules licon_diff_end]
     set span [expr {[dict get $vertical pdiff_top] - [dict get $vertical ndiff_bottom]}]
     set fet_min [value $rules fet_min_width]
     set pfet_cap [expr {[dict get $vertical pdiff_top] - [dict get $vertical pdiff_bottom]}]
@@ -253,7 +257,7 @@ proc template::column_types {rules choices vertical} {
 
     # Split gate: the second contact sits beside the diffusion, which is
     # broken around it.
-    set break [expr {2.0 * $to_ndiff + $licon + 2.0 * $diff_end}]
+    set break [expr {2.0 * ($to_ndiff + [dict get [contacts $rules $gate] strip_end])}]
 
     set result [dict create]
     foreach {type channel extra} [list shared $shared_channel 0.0 \

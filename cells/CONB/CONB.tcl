@@ -20,7 +20,7 @@ set licon [template::value $rules licon_size]
 set poly_space [template::value $rules poly_spacing]
 set half_gate [expr {[dict get $T gate_length] / 2.0}]
 set offset [draw::contact_offset]
-set diff_end [expr {$licon / 2.0 + [template::value $rules licon_diff_end]}]
+set diff_end [dict get $T contacts strip_end]
 lassign [draw::pad_half] pad_width pad_height
 set site [dict get $T site_width]
 set tracks [dict get $T pin_tracks]

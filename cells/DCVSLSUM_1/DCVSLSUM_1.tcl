@@ -18,7 +18,7 @@ set licon [template::value $rules licon_size]
 set half_gate [expr {[dict get $T gate_length] / 2.0}]
 set poly_space [template::value $rules poly_spacing]
 set offset [draw::contact_offset]
-set diff_end [expr {$licon / 2.0 + [template::value $rules licon_diff_end]}]
+set diff_end [dict get $T contacts strip_end]
 set strip_gap [expr {2.0 * $diff_end + [template::value $rules diff_spacing]}]
 lassign [draw::pad_half] pad_width pad_height
 set tracks [dict get $T pin_tracks]

@@ -18,7 +18,7 @@ set half_gate [expr {[dict get $T gate_length] / 2.0}]
 set poly_space [template::value $rules poly_spacing]
 set poly_to_diff [template::value $rules poly_to_diff]
 set offset [draw::contact_offset]
-set diff_end [expr {$licon / 2.0 + [template::value $rules licon_diff_end]}]
+set diff_end [dict get $T contacts strip_end]
 lassign [draw::pad_half] pad_width pad_height
 
 set sites 8
