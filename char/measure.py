@@ -177,13 +177,38 @@ class Bench:
                 result[edge] = self.figures(values, arcs, loads, edge, end - begin)
         return result
 
-    def transient(self, session, moving, run, slew, loads, settle, where):
+    def history(self, session, pin, partners, state, slew, loads, wait, where, arcs):
+        """Time the edge of `pin` out of `state`, `wait` ns after the opposite edge that led into it.
+
+        The transient starts at the operating point of the state before the
+        opposite edge, and the outputs must have settled from that edge by the
+        time the timed edge starts.  Returns the delay and transition of the
+        output of each of `arcs`, ns.
+        """
+        moving = (pin,) + tuple(partners)
+        timed = "down" if state[pin] else "up"
+        opposite = "up" if timed == "down" else "down"
+        run = [(opposite, flip(state, moving)), (timed, state)]
+        windows = self.transient(session, moving, run, slew, loads, wait, where, tries=1)
+        begin, _ = windows[timed]
+        commands, names = [f"echo point {where}"], []
+        for arc in arcs:
+            commands += self.timing(arc, timed, begin)
+            names += [f"d_{timed}_{arc.output}", f"s_{timed}_{arc.output}"]
+        commands += [f"echo value {name} = ${'&'}{name}" for name in names]
+        values = session.batch(commands, names, where)
+        return {arc.output: {"delay": values[f"d_{timed}_{arc.output}"] * 1e9,
+                             "transition": values[f"s_{timed}_{arc.output}"] * 1e9 / config.SLEW_DERATE}
+                for arc in arcs}
+
+    def transient(self, session, moving, run, slew, loads, settle, where, tries=SETTLE_TRIES):
         """Run the edges of `run`, each (edge, state before it), with waits growing until the outputs settle.
 
-        Gives each edge's window from its start to its end, ns.
+        Gives each edge's window from its start to its end, ns.  With one try
+        the wait stays as given, and outputs that have not settled stop us.
         """
         first = 0.02 + 0.1 * slew
-        for _ in range(SETTLE_TRIES):
+        for _ in range(tries):
             step, limit = time_steps(slew, settle)
             starts = [first + index * (slew + settle) for index in range(len(run))]
             stop = starts[-1] + slew + settle
