@@ -26,7 +26,7 @@ HD_NETLISTS := $(HD_CELLS:%=$(BUILD)/extracted/%.spice)
 HD_COMPARISON := $(BUILD)/hd_comparison
 HD_CORNERS := tt ss
 
-.PHONY: all cells block hd_comparison datasheets views test unit signoff clean
+.PHONY: all cells block hd_comparison datasheets history views test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -121,6 +121,17 @@ datasheets: $(DATASHEET_CELLS:%=$(BUILD)/datasheets/%.pdf)
 $(BUILD)/datasheets/%.pdf: $(BUILD)/gds/%.gds lef/%.lef lef/atpex7t_site.lef $(LIBERTY_NAMES:%=lib/%) $(COMPARISON_CSV) \
   scripts/datasheet.py block/picture.py cells/cells.tcl signoff/atpex7t.toml signoff/atpex7t.limits.toml
 	$(PYTHON) scripts/datasheet.py --comparison $(COMPARISON_CSV) --out $(BUILD)/datasheets $*
+
+# DCVSLSUM_1's edges after the opposite edge against the committed tables, at
+# every grid point and CI corner; by hand, not part of `make` (doc/studies/dcvslsum.rst).
+HISTORY_CORNERS := tt ss fs
+
+history: $(NETLISTS)
+	@status=0; \
+	for corner in $(HISTORY_CORNERS); do \
+	  $(PYTHON) studies/history.py --corner $$corner --jobs $$(nproc) || status=1; \
+	done; \
+	exit $$status
 
 # Refresh the committed views from the build (sign-off checks they are equal).
 views: all

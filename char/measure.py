@@ -135,7 +135,7 @@ class Bench:
         points = [(0, levels[0])]
         for time, level in zip(times, levels[1:]):
             points += [(time, points[-1][1]), (time + slew, level)]
-        values = " ".join(f"{time * 1e-9:.6g} {self.level(level):g}" for time, level in points)
+        values = " ".join(f"{time * 1e-9:.9g} {self.level(level):g}" for time, level in points)
         return f"alter @vp_{pin}[pwl] = [ {values} ]"
 
     def edges(self, session, pin, partners, state, slew, loads, settle, where, arcs=()):
@@ -163,10 +163,10 @@ class Bench:
             commands, names = [f"echo point {where}"], []
             for edge, (begin, end) in windows.items():
                 commands += [
-                    f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.6g}n to={end:.6g}n",
-                    f"meas tran i_{edge} find i(vp_{pin}) at={end:.6g}n",
-                    f"meas tran e_{edge} integ supply from={begin:.6g}n to={end:.6g}n",
-                    f"meas tran p_{edge} find supply at={end:.6g}n"]
+                    f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.9g}n to={end:.9g}n",
+                    f"meas tran i_{edge} find i(vp_{pin}) at={end:.9g}n",
+                    f"meas tran e_{edge} integ supply from={begin:.9g}n to={end:.9g}n",
+                    f"meas tran p_{edge} find supply at={end:.9g}n"]
                 names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
                 for arc in arcs:
                     commands += self.timing(arc, edge, begin)
@@ -177,29 +177,37 @@ class Bench:
                 result[edge] = self.figures(values, arcs, loads, edge, end - begin)
         return result
 
-    def history(self, session, pin, partners, state, slew, loads, wait, where, arcs):
+    def history(self, session, pin, partners, state, slew, loads, wait, where, arcs, tries=1):
         """Time the edge of `pin` out of `state`, `wait` ns after the opposite edge that led into it.
 
         The transient starts at the operating point of the state before the
         opposite edge, and the outputs must have settled from that edge by the
-        time the timed edge starts.  Returns the delay and transition of the
-        output of each of `arcs`, ns.
+        time the timed edge starts; with more than one try the wait grows four
+        times at each until they have.  With no wait the edge starts from the
+        operating point of `state`, as the characteriser's first edge does.
+        Returns the wait and, for the output of each of `arcs`, the delay and
+        transition, ns.
         """
         moving = (pin,) + tuple(partners)
         timed = "down" if state[pin] else "up"
         opposite = "up" if timed == "down" else "down"
-        run = [(opposite, flip(state, moving)), (timed, state)]
-        windows = self.transient(session, moving, run, slew, loads, wait, where, tries=1)
-        begin, _ = windows[timed]
+        if wait is None:
+            run = [(timed, state)]
+            wait = first_guess(slew, max(loads.values()))
+        else:
+            run = [(opposite, flip(state, moving)), (timed, state)]
+        windows = self.transient(session, moving, run, slew, loads, wait, where, tries)
+        begin, end = windows[timed]
         commands, names = [f"echo point {where}"], []
         for arc in arcs:
             commands += self.timing(arc, timed, begin)
             names += [f"d_{timed}_{arc.output}", f"s_{timed}_{arc.output}"]
         commands += [f"echo value {name} = ${'&'}{name}" for name in names]
         values = session.batch(commands, names, where)
-        return {arc.output: {"delay": values[f"d_{timed}_{arc.output}"] * 1e9,
-                             "transition": values[f"s_{timed}_{arc.output}"] * 1e9 / config.SLEW_DERATE}
-                for arc in arcs}
+        outputs = {arc.output: {"delay": values[f"d_{timed}_{arc.output}"] * 1e9,
+                                "transition": values[f"s_{timed}_{arc.output}"] * 1e9 / config.SLEW_DERATE}
+                   for arc in arcs}
+        return {"wait": end - begin - slew if len(run) > 1 else None, "outputs": outputs}
 
     def transient(self, session, moving, run, slew, loads, settle, where, tries=SETTLE_TRIES):
         """Run the edges of `run`, each (edge, state before it), with waits growing until the outputs settle.
@@ -222,14 +230,14 @@ class Bench:
             for output, load in loads.items():
                 commands.append(f"alter cl_{output} = {load * 1e-12:.6g}")
             held = {pin: bit for pin, bit in before.items() if pin not in moving}
-            commands += [f"tran {step:.4g}n {stop + step:.6g}n 0 {limit:.4g}n", self.power(held)]
+            commands += [f"tran {step:.4g}n {stop + step:.9g}n 0 {limit:.4g}n", self.power(held)]
             checks = []
             for (edge, state), start in zip(run, starts):
                 end = start + slew + settle
                 levels = self.logic.outputs(flip(state, moving))
                 for output in loads:
                     name = f"v_{edge}_{output}"
-                    commands.append(f"meas tran {name} find v({output}) at={end:.6g}n")
+                    commands.append(f"meas tran {name} find v({output}) at={end:.9g}n")
                     checks.append((name, self.level(levels[output])))
             commands += [f"echo value {name} = ${'&'}{name}" for name, _ in checks]
             values = session.batch(commands, [name for name, _ in checks], where)
@@ -246,10 +254,10 @@ class Bench:
         direction = "rise" if rising else "fall"
         first, last = (lower, upper) if rising else (upper, lower)
         return [
-            f"meas tran d_{edge}_{arc.output} trig v({arc.pin}) val={half:g} {input_edge}=1 td={begin:.6g}n"
-            f" targ v({arc.output}) val={half:g} {direction}=1 td={begin:.6g}n",
-            f"meas tran s_{edge}_{arc.output} trig v({arc.output}) val={first:g} {direction}=1 td={begin:.6g}n"
-            f" targ v({arc.output}) val={last:g} {direction}=1 td={begin:.6g}n"]
+            f"meas tran d_{edge}_{arc.output} trig v({arc.pin}) val={half:g} {input_edge}=1 td={begin:.9g}n"
+            f" targ v({arc.output}) val={half:g} {direction}=1 td={begin:.9g}n",
+            f"meas tran s_{edge}_{arc.output} trig v({arc.output}) val={first:g} {direction}=1 td={begin:.9g}n"
+            f" targ v({arc.output}) val={last:g} {direction}=1 td={begin:.9g}n"]
 
     def figures(self, values, arcs, loads, edge, window):
         """Charge in pC, energy in pJ, times in ns, of one edge's transient of `window` ns.
