@@ -2,9 +2,7 @@
 #
 # Each entry gives the port order of the schematic and each signal pin with
 # its direction.  Function strings use Liberty syntax.  Pass inputs enter on
-# a diffusion.  Floating nodes are inner nodes that no device drives in some
-# input states, and the characteriser times each edge of such a cell from
-# rest.
+# a diffusion.
 
 set cells {
     INV_1 {
@@ -33,7 +31,6 @@ set cells {
         pins {A input A_N input B input B_N input C input C_N input S output S_N output}
         function {S "A^B^C" S_N "!(A^B^C)"}
         legal "(A^A_N) & (B^B_N) & (C^C_N)"
-        floating {x0 x1 y0 y1}
     }
     INV_2 {
         ports {A VGND VNB VPB VPWR Y}

@@ -21,7 +21,4 @@ foreach {name entry} $cells {
     if {[dict exists $entry legal]} {
         puts "legal [dict get $entry legal]"
     }
-    if {[dict exists $entry floating]} {
-        puts "floating [dict get $entry floating]"
-    }
 }

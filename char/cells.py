@@ -20,7 +20,6 @@ class Cell:
         self.functions = {}
         self.legal = None
         self.passes = []
-        self.floating = []
 
     def inputs(self):
         return [pin for pin, direction in self.pins.items() if direction == "input"]
@@ -58,8 +57,6 @@ def parse_table(text, source="the cell table"):
             cell.passes = words[1:]
         elif key == "legal" and len(words) >= 2:
             cell.legal = line.split(None, 1)[1]
-        elif key == "floating" and len(words) >= 2:
-            cell.floating = words[1:]
         else:
             raise CellError(f"{source} line {number}: cannot read '{line}'")
 
@@ -105,8 +102,4 @@ def read_netlist(cell, path):
         raise CellError(f"{cell.name}: {path} has ports {' '.join(ports)}, the table {' '.join(cell.ports)}")
     if not re.search(rf"^\.ends\b", text, re.MULTILINE | re.IGNORECASE):
         raise CellError(f"{cell.name}: {path} has no .ends")
-    nets = set(re.findall(r"\S+", text))
-    missing = [node for node in cell.floating if node not in nets]
-    if missing:
-        raise CellError(f"{cell.name}: floating node {' '.join(missing)} is not in {path}")
     return bool(re.search(r"^[XM]\S*\s.*\bsky130_fd_pr__\S+", text, re.MULTILINE | re.IGNORECASE))

@@ -27,6 +27,12 @@ SETTLED = 0.001
 # Tries with a four times longer wait before a point is given up.
 SETTLE_TRIES = 4
 
+# Least wait after an edge before the next, ns.  DCVSLSUM_1's inner nodes
+# reach their full level through the pfets of its transmission gates up to
+# about 3 ns after an edge at ss, later than its outputs settle, and an edge
+# that comes sooner differs from one after a long wait.
+SETTLE_LEAST = 5.0
+
 # The tables of an arc
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -142,40 +148,29 @@ class Bench:
         """Drive `pin` up from `state`, and down from the state after it, and measure both edges.
 
         Both edges run in one transient, the second after the outputs have
-        settled from the first.  A cell with floating nodes, which no device
-        drives in some states, runs each edge in a transient of its own from
-        the operating point of its first state, since the wait before the
-        second edge would otherwise change its delay.  Returns for each edge
-        (up, down) the input's charge and the energy of the supplies and the
-        held inputs less leakage,
-        and under "outputs" the delay and transition of the output of each of
-        `arcs`, all of which `pin` drives.
+        settled from the first and at least SETTLE_LEAST after it.  Returns
+        for each edge (up, down) the input's charge and the energy of the
+        supplies and the held inputs less leakage, and under "outputs" the
+        delay and transition of the output of each of `arcs`, all of which
+        `pin` drives.
         """
         moving = (pin,) + tuple(partners)
-        high = flip(state, moving)
-        if self.cell.floating:
-            runs = [[("up", state)], [("down", high)]]
-        else:
-            runs = [[("up", state), ("down", high)]]
-        result = {}
-        for run in runs:
-            windows = self.transient(session, moving, run, slew, loads, settle, where)
-            commands, names = [f"echo point {where}"], []
-            for edge, (begin, end) in windows.items():
-                commands += [
-                    f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.9g}n to={end:.9g}n",
-                    f"meas tran i_{edge} find i(vp_{pin}) at={end:.9g}n",
-                    f"meas tran e_{edge} integ supply from={begin:.9g}n to={end:.9g}n",
-                    f"meas tran p_{edge} find supply at={end:.9g}n"]
-                names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
-                for arc in arcs:
-                    commands += self.timing(arc, edge, begin)
-                    names += [f"d_{edge}_{arc.output}", f"s_{edge}_{arc.output}"]
-            commands += [f"echo value {name} = ${'&'}{name}" for name in names]
-            values = session.batch(commands, names, where)
-            for edge, (begin, end) in windows.items():
-                result[edge] = self.figures(values, arcs, loads, edge, end - begin)
-        return result
+        run = [("up", state), ("down", flip(state, moving))]
+        windows = self.transient(session, moving, run, slew, loads, max(settle, SETTLE_LEAST), where)
+        commands, names = [f"echo point {where}"], []
+        for edge, (begin, end) in windows.items():
+            commands += [
+                f"meas tran q_{edge} integ i(vp_{pin}) from={begin:.9g}n to={end:.9g}n",
+                f"meas tran i_{edge} find i(vp_{pin}) at={end:.9g}n",
+                f"meas tran e_{edge} integ supply from={begin:.9g}n to={end:.9g}n",
+                f"meas tran p_{edge} find supply at={end:.9g}n"]
+            names += [f"q_{edge}", f"i_{edge}", f"e_{edge}", f"p_{edge}"]
+            for arc in arcs:
+                commands += self.timing(arc, edge, begin)
+                names += [f"d_{edge}_{arc.output}", f"s_{edge}_{arc.output}"]
+        commands += [f"echo value {name} = ${'&'}{name}" for name in names]
+        values = session.batch(commands, names, where)
+        return {edge: self.figures(values, arcs, loads, edge, end - begin) for edge, (begin, end) in windows.items()}
 
     def history(self, session, pin, partners, state, slew, loads, wait, where, arcs, tries=1):
         """Time the edge of `pin` out of `state`, `wait` ns after the opposite edge that led into it.

@@ -88,15 +88,15 @@ and the ``routed`` check of ``signoff run`` after it.
      - 55.20 um by 28.56 um
    * - Cells
      - 10 INV_1, 2 PTNAND2_1, 1 TGMUX2_1, 1 TGSUM3_1, 1 DCVSLSUM_1, 1 INV_2,
-       1 BUF_2, 1 CONB, 1 PTAND3_1, 10 TAP and 629 FILL_1
+       1 BUF_2, 1 CONB, 1 PTAND3_1, 10 TAP and 623 FILL_1
    * - Utilisation
-     - 16.8 % of the core in logic cells, 18.1 % with the TAPs
+     - 17.6 % of the core in logic cells, 18.9 % with the TAPs
    * - Routed wirelength
-     - 342 um, 126 um on met1, 196 um on met2 and 18 um on met3
+     - 317 um, 117 um on met1, 174 um on met2 and 25 um on met3
    * - Detailed router violations
      - 0
    * - Flow time
-     - 5 s in OpenROAD and 3 s for the GDS
+     - 7 s in OpenROAD and 3 s for the GDS
    * - Sign-off ``routed``
-     - the block uses every row cell as now drawn, LVS matches 112 devices,
+     - the block uses every row cell as now drawn, LVS matches 133 devices,
        and Magic's and KLayout's DRC find no violation

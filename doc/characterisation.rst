@@ -65,12 +65,13 @@ input in the tables is such a ramp. Units are ns, pF, pJ, nW and V.
      - How it is measured
    * - Delay and transition
      - One transient per side state and grid point drives the input up and
-       then down. The wait after each edge lasts until every output is within
-       0.1 % of VDD of its rail, and a point whose outputs have not settled is
-       run again with four times the wait, up to four tries. A cell whose
-       table entry names floating nodes (DCVSLSUM_1) runs each edge in a
-       transient of its own, from the operating point of its first state.
-       Each table point takes the slowest side state.
+       then down. The wait after each edge lasts at least 5 ns and until
+       every output is within 0.1 % of VDD of its rail, and a point whose
+       outputs have not settled is run again with four times the wait, up to
+       four tries. The rising
+       input's edge starts from the operating point of its state, and the
+       falling one follows it after that wait. Each table point takes the
+       slowest side state.
    * - Side states
      - An arc is an input, an output and a sense. Its side states are the
        legal states of the other inputs in which the input moves the output
@@ -127,23 +128,22 @@ read as follows.
 
    note: tt INV_1 has 17 slew reversals, the largest where A_to_Y_negative_unate cell_fall falls 63.4 % from 0.0322 to 0.0118 ns between slews 0.6708 and 1.5 ns at load 0.00025 pF
 
-A cell with floating nodes times each edge from an operating point because
-its delay depends on how long its inputs have been still. DCVSLSUM_1's tree
-leaves x0, x1, y0 and y1 undriven in some states, and they drift for
-hundreds of nanoseconds after an edge. A one-off run by hand of the
-characteriser's bench at ss on the extracted netlist of the build before
-the gate pitch went from 0.44 um to 0.42 um, not kept in the project and
-not repeated on this build, timed B to S falling from a 0.019 ns input into
-0.17 fF at 680 ps 1 ns after the edge before it, 651 ps 100 ns after it and
-630 ps from the operating point. When both edges shared one transient, the
-second edge's delay followed the wait that the grid point before it had set,
-and one of its tables fell by 0.45 % with load. Its tables therefore give the
-delay after a long idle time, and a DCVSLSUM_1 whose inputs switch again
-within a few nanoseconds is up to 8 % slower than they say. In the other cells'
-schematics a device drives every inner node in every state, and their second
-edge does not depend on the wait. ``tests/test_floating.py`` times that fall
-at two waits in both ways, and the node names are checked against the
-extracted netlist.
+A table therefore holds one input history for each edge, the rising
+input's from rest and the falling input's 5 ns or more after the opposite
+edge. In every cell each inner node conducts to a rail or to a restored
+node in every legal input state, so that no node keeps charge from an
+earlier edge, and other histories give the same figures once the nodes have
+settled. DCVSLSUM_1's take up to about 3 ns at ss, longer than its outputs,
+and the least wait of 5 ns leaves them that time.
+
+``studies/history.py`` measures this. It times each edge of a cell at the
+grid points from rest and 2, 3, 10, 100 and 1,000 ns after the opposite
+edge of the same input, and compares the slowest side state with the tables
+by the arcs bar of 5 % or 2 ps, from 3 ns on. ``make history`` runs it for
+DCVSLSUM_1, whose tree once left inner nodes undriven
+(``doc/studies/dcvslsum.rst``, Input history), and ``tests/test_history.py``
+times a few of its edges and one of INV_1's in CI. The study has not been
+run on the other cells.
 
 A missing netlist, a netlist whose ports differ from the table, an ngspice
 error, a failed measure, a value line that does not read as a number or a
@@ -278,12 +278,12 @@ the committed Liberty gives these energies.
      - 0.18
      - 0.00
    * - TGMUX2_1 S, A0 and A1 low
-     - 0.73
+     - 0.72
      - 8.55
      - 9.28
    * - TGMUX2_1 S, A0 and A1 high
      - -0.69
-     - 9.95
+     - 9.94
      - 9.26
 
 ``tests/test_input_power.py`` simulates PTNAND2_1's A with B low again in a
@@ -305,11 +305,11 @@ has fallen far enough to turn the restorer on. At ss its fall delay is 15
 times INV_1's and its largest load 6.6 fF. B's capacitance is that of its
 worst state, with MPASS conducting and x behind it.
 
-Each corner took 273 to 292 s of wall time and 268 to 287 s of CPU time in
+Each corner took 279 to 287 s of wall time and 270 to 277 s of CPU time in
 the build of this tree on an 8-core machine, with the three corners side by
-side. INV_1 took 2 s of it, PTNAND2_1 6 s, TGMUX2_1 22 to 25 s, TGSUM3_1 91
-to 100 s, DCVSLSUM_1 109 to 119 s, PTAND3_1 30 to 32 s, INV_2 and BUF_2 4
-to 5 s each and CONB under 1 s. TGMUX2_1's data inputs each have two side
+side. INV_1 took 2 s of it, PTNAND2_1 7 to 8 s, TGMUX2_1 27 s, TGSUM3_1 94
+to 101 s, DCVSLSUM_1 112 to 114 s, PTAND3_1 27 to 28 s, INV_2 and BUF_2 3
+to 4 s each and CONB under 1 s. TGMUX2_1's data inputs each have two side
 states, its select has an arc of each sense, and its inputs have six states
 in which no output moves, each measured at every grid slew. TGSUM3_1 has six
 arcs of two side states each. The CI log prints each cell's time and each
@@ -341,7 +341,9 @@ carries 4 fF. OpenSTA's total from ``report_power`` on the tt Liberty is set
 beside the mean power that ngspice draws from VDD and every input source
 over four cycles after one. ``tests/test_power_accounting.py`` requires both
 within 15 %, and that the Liberty as it was before this accounting
-(``tests/cases/power_before_tt.lib``, its three cells) fails on both.
+(``tests/cases/power_before_tt.lib``, its three cells) fails on both. Its
+DCVSLSUM_1 is that of this tree with each output's internal power doubled,
+since the cell has changed since that accounting.
 
 .. list-table::
    :header-rows: 1
@@ -353,11 +355,11 @@ within 15 %, and that the Liberty as it was before this accounting
      - Ratio before
      - Ratio after
    * - DCVSLSUM_1 with complements
-     - 16.08
-     - 29.59
-     - 16.56
-     - 1.840
-     - 1.030
+     - 25.24
+     - 45.88
+     - 24.95
+     - 1.818
+     - 0.988
    * - PTNAND2_1 with B held
      - 5.16
      - 4.16
@@ -367,7 +369,7 @@ within 15 %, and that the Liberty as it was before this accounting
 
 The figures are the output of ``python3 studies/power_accounting.py`` with
 ``--liberty tests/cases/power_before_tt.lib`` and without it, on the build
-of this tree. The study took 2 s.
+of this tree. The study took 7 s.
 
 Sign-off's ``arcs`` check sets each output pin's rise plus fall energy
 beside what the supplies give in its own run. It passed DCVSLSUM_1 with the
@@ -434,7 +436,7 @@ this tree. The column x gives the level of x when B crosses 50 %.
      - 95.6
      - 0.48
      - 3.01
-     - 2.78
+     - 2.77
      - 0.92
 
 B's fall is a miss at tt and at ss. While B falls to 50 %, x stays within

@@ -439,8 +439,14 @@ hd's gave W1. E1 to E3 and M2 are covered by the power accounting of
        new pitch. The multiplexer part at its bound passed every drawn check
        but made a TGSUM3_1 transition table fall with load, so TGMUX2_1 and
        TGSUM3_1 keep 11 and 22 sites (``doc/template.rst``, Cell widths).
-       DCVSLSUM_1's one-strip tree is still to be drawn.
      - ``tests/template.test`` (``contacts``, ``contacts-too-close``,
        ``contacts-short-end``, ``contacts-short-side``), sign-off ``drc``,
        ``abutment`` and ``routed`` on every cell, and the widths table of
        ``doc/template.rst``.
+   * - H4
+     - high
+     - DCVSLSUM_1's tables held edges from rest only, and one 2 ns to 1 us
+       after the opposite edge was up to 29 % slower (``studies/history.py``
+       at a939826).
+     - Transmission-gate B and C levels, and a 5 ns least wait.
+     - ``tests/test_history.py``

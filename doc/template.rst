@@ -131,9 +131,10 @@ is the least width, in whole sites, that the rules force on the cell's
 columns, diffusion breaks, pads and pin tracks as it is arranged, found by
 adding those widths from the left edge to the right one. PTNAND2_1's sum
 comes to 7.53 sites and PTAND3_1's to 14.52, and no arrangement tried for
-either fitted one site less. INV_1, CONB and DCVSLSUM_1 were regenerated
-and not redrawn, and their bound is their diffusion's span at the new
-pitch with the edge gaps.
+either fitted one site less. INV_1 and CONB were regenerated and not
+redrawn, and their bound is their diffusion's span at the new pitch with
+the edge gaps. DCVSLSUM_1 has since been redrawn with transmission-gate
+levels (``doc/studies/dcvslsum.rst``), and its bound was not derived.
 
 ==========  ======  ===  =====  =============  ========
 Cell        Before  Now  Bound  hd cell        hd width
@@ -142,7 +143,7 @@ INV_1       3       3    3      inv_1          3
 PTNAND2_1   8       8    8      nand2_1        3
 TGMUX2_1    11      11   10     mux2_1         9
 TGSUM3_1    22      22   20     xor3_1         19
-DCVSLSUM_1  24      24   24     xor3_1         19
+DCVSLSUM_1  24      30   -      xor3_1         19
 INV_2       4       3    3      inv_2          3
 BUF_2       6       4    4      buf_2          4
 CONB        4       4    4      conb_1         3
@@ -155,7 +156,7 @@ INV_2 puts A's pad in the channel over its left source, whose contacts are
 cut short to leave A's pin two met1 tracks. BUF_2 puts A's pad on A's own
 gate, with A's pin rising up the middle supply column between short
 contacts, and a_n reaches its pad beside the second X gate on a met1
-jumper. DCVSLSUM_1's tree is to become one strip of its own.
+jumper.
 
 The multiplexer part reaches its bound of 10 sites when its right strip
 shares one supply contact, with A1's and m's pads in that strip's channel as

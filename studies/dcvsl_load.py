@@ -73,9 +73,11 @@ ROW = "dcvsl_margin"
 REFERENCE_LOAD = 2.0
 REFERENCE_NFET = 0.5
 
-# One tree path of three nfets and the gate length, um, from the schematic.
-TREE_WIDTH = 0.54
-TREE_DEPTH = 3
+# Nfet widths along one pull-down path and the gate length, um, from the
+# schematic: A's three fingers together, then the nfet of each
+# transmission-gate level.  The levels' pfets are left out, since a pfet
+# passes a falling node poorly.
+TREE_PATH = (1.62, 0.47, 0.47)
 LENGTH = 0.15
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -410,10 +412,16 @@ def run(text, where, corner, options, folder, report=print):
     return shipped, limit, (0.0 if first == 0 else limit / shipped)
 
 
+def path_width():
+    """Width of one nfet as strong as the pull-down path's nfets in series, um."""
+    return 1 / sum(1 / width for width in TREE_PATH)
+
+
 def fit(corner, options, folder, load_width):
     """k'n, Vtn, k'p and |Vtp| (A/V2 and V) of a tree nfet and a load pfet, from the restorer study's fit."""
     try:
-        kn, vtn, kp, vtp = fit_devices(corner, header(corner), options, folder, TREE_WIDTH, load_width, LENGTH)
+        kn, vtn, kp, vtp = fit_devices(corner, header(corner), options, folder, min(TREE_PATH), load_width,
+                                       LENGTH)
     except FitError as error:
         raise StudyError(str(error)) from None
     return kn, vtn, kp, abs(vtp)
@@ -423,8 +431,9 @@ def hand_limit(kn, vtn, kp, vtp, vdd):
     """Widest load that the tree still pulls down to where the other side's load turns on, um.
 
     The falling node must reach VDD - |Vtp|, where the other side's load
-    starts to conduct and the latch turns.  The tree is one nfet of a third
-    of the path's width in its linear region, its gate at VDD.  The load's
+    starts to conduct and the latch turns.  The tree is one nfet as strong
+    as the path's nfets in series, in its linear region with its gate at
+    VDD.  The load's
     gate sits on the other node, still low, so it has VDD - |Vtp| of
     overdrive and only |Vtp| across it, and the square law puts it in its
     linear region too.  The limit is given for that, and for the load in
@@ -433,7 +442,7 @@ def hand_limit(kn, vtn, kp, vtp, vdd):
     node = vdd - vtp
     if node <= 0:
         raise StudyError(f"|Vtp| {vtp:.3f} V is not below VDD {vdd:g} V")
-    pull = kn * (TREE_WIDTH / TREE_DEPTH) / LENGTH * ((vdd - vtn) * node - node * node / 2)
+    pull = kn * path_width() / LENGTH * ((vdd - vtn) * node - node * node / 2)
     linear = kp / LENGTH * ((vdd - vtp) * vtp - vtp * vtp / 2)
     saturated = kp / LENGTH * (vdd - vtp) ** 2 / 2
     return pull / linear, pull / saturated, node
@@ -465,8 +474,9 @@ def main(argv=None):
                   f" |Vtp| {vtp:.3f} V, node {node:.3f} V")
             print(f"* hand limit {linear:.3f} um with the load linear, {saturated:.3f} um with it saturated,"
                   f" against {limit:.4f} um simulated")
-            print(f"* limit over the tree nfet width {limit / TREE_WIDTH:.2f}, the reference's case"
-                  f" {REFERENCE_LOAD / REFERENCE_NFET:.2f}")
+            uniform = len(TREE_PATH) * path_width()
+            print(f"* limit over the nfet width of an equally strong path of {len(TREE_PATH)} equal nfets"
+                  f" ({uniform:.3f} um) {limit / uniform:.2f}, the reference's case {REFERENCE_LOAD / REFERENCE_NFET:.2f}")
         print(f"* spec row {ROW}: margin at least {bound:g}")
         print(f"limit_um = {limit:.4f}")
         print(f"shipped_um = {shipped:.4f}")

@@ -64,7 +64,7 @@ class NetlistTest(unittest.TestCase):
         cell = netlist(SCHEMATIC)
         loads = dcvsl_load.find_loads(cell.devices)
         self.assertEqual([[device.name for device in fingers] for fingers in loads], [["MPL"], ["MPLN"]])
-        self.assertIn("XMA x1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1404 pd=1.6", "\n".join(cell.lines))
+        self.assertIn("XMA1 x1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1404 pd=1.6", "\n".join(cell.lines))
 
     def test_no_cross_coupled_pair(self):
         with self.assertRaisesRegex(dcvsl_load.StudyError, "holds 0 cross-coupled pairs"):

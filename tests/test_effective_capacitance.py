@@ -71,8 +71,8 @@ class MissTest(unittest.TestCase):
 class InputTest(unittest.TestCase):
     def test_liberty_figures_of_tt(self):
         figures = effective_capacitance.liberty_figures(LIBERTY)
-        self.assertAlmostEqual(figures["fall"], 6.75828, places=4)
-        self.assertAlmostEqual(figures["rise"], 2.79192, places=4)
+        self.assertAlmostEqual(figures["fall"], 6.75788, places=4)
+        self.assertAlmostEqual(figures["rise"], 2.79066, places=4)
 
     def test_missing_liberty(self):
         with self.assertRaisesRegex(effective_capacitance.StudyError, "no Liberty tests/cases/no_such.lib"):
@@ -152,7 +152,7 @@ class SimulationTest(unittest.TestCase):
                             f"B {edge}: study {effective:.3f} fF, INV_1 table {from_table:.3f} fF")
 
     def test_each_edge_beside_its_liberty_figure(self):
-        for edge, figure in (("fall", 6.75828), ("rise", 2.79192)):
+        for edge, figure in (("fall", 6.75788), ("rise", 2.79066)):
             row = self.rows[edge]
             self.assertAlmostEqual(row["liberty"], figure, places=4, msg=edge)
             self.assertAlmostEqual(row["ratio"], row["liberty"] / row["effective"], msg=edge)

@@ -6,16 +6,26 @@ import unittest
 
 from char import cells, config, history, liberty
 from char.history import HistoryError
-from char.measure import Bench
+from char.measure import SETTLE_TRIES, Bench
 from char.ngspice import Session, SimulationError
 
 NETLISTS = "build/extracted"
 
 # Edges of the extracted cells after the opposite edge of the same input:
-# cell, corner, arc, every input's level before the timed edge, input slew
-# (ns), load on every output (pF) and wait after the opposite edge (ns).
+# cell, corner, arc, every input's level before the timed edge, the input
+# slew's and the load's index in the corner's grid (the load on every
+# output) and the wait after the opposite edge (ns).  The first is the edge
+# that DCVSLSUM_1's tables missed by 13 % while its B and C levels were nfets
+# alone.
 CASES = [
-    ("DCVSLSUM_1", "tt", "C_to_S_positive_unate", "A=0 A_N=1 B=0 B_N=1 C=1 C_N=0", 0.1342, 0.004, 10.0),
+    ("DCVSLSUM_1", "tt", "C_to_S_positive_unate", "A=0 A_N=1 B=0 B_N=1 C=1 C_N=0", 3, 3, 10.0),
+    ("DCVSLSUM_1", "tt", "C_to_S_positive_unate", "A=0 A_N=1 B=0 B_N=1 C=1 C_N=0", 3, 3, 1000.0),
+    ("DCVSLSUM_1", "tt", "C_to_S_N_positive_unate", "A=1 A_N=0 B=0 B_N=1 C=1 C_N=0", 0, 0, 2.0),
+    ("DCVSLSUM_1", "tt", "A_to_S_negative_unate", "A=1 A_N=0 B=1 B_N=0 C=0 C_N=1", 3, 3, 10.0),
+    ("DCVSLSUM_1", "ss", "C_to_S_positive_unate", "A=0 A_N=1 B=0 B_N=1 C=1 C_N=0", 3, 3, 3.0),
+    ("DCVSLSUM_1", "ss", "B_to_S_N_positive_unate", "A=0 A_N=1 B=1 B_N=0 C=1 C_N=0", 1, 0, 3.0),
+    ("DCVSLSUM_1", "ss", "A_to_S_N_negative_unate", "A=1 A_N=0 B=0 B_N=1 C=0 C_N=1", 3, 0, 3.0),
+    ("DCVSLSUM_1", "fs", "C_to_S_positive_unate", "A=0 A_N=1 B=0 B_N=1 C=1 C_N=0", 3, 3, 10.0),
 ]
 
 
@@ -126,24 +136,62 @@ class PointTest(unittest.TestCase):
             self.assertTrue(history.within(figure["measured"], figure["table"]), figure)
 
 
+def grid(library):
+    template = library.one("lu_table_template", "delay_template")
+    return [liberty.numbers(template.attributes[name][0][0]) for name in ("index_1", "index_2")]
+
+
 class CaseTest(unittest.TestCase):
-    @unittest.expectedFailure
     def test_cases_hold_their_tables(self):
-        # Listed miss: DCVSLSUM_1's tables time each edge from rest, and its
-        # fall of S 10 ns after C rose is about 13 % slower than the table.
-        for name, corner, arc_name, levels, slew, load, wait in CASES:
+        for name, corner, arc_name, levels, slew_index, load_index, wait in CASES:
             simulation = Simulation(name, corner)
             try:
+                library = library_of(simulation.corner)
+                slews, loads = grid(library)
                 arc = simulation.arc(arc_name)
                 where = f"{name} {corner} {arc_name} {levels} wait {wait:g} ns"
-                figures = history.point(simulation.session, simulation.bench, library_of(simulation.corner), arc,
-                                        state_of(levels), slew, load, wait, where)
+                figures = history.point(simulation.session, simulation.bench, library, arc, state_of(levels),
+                                        slews[slew_index], loads[load_index], wait, where)
             finally:
                 simulation.close()
             for figure in figures:
                 with self.subTest(case=where, figure=figure["figure"]):
                     self.assertTrue(history.within(figure["measured"], figure["table"]),
                                     f"{figure['measured'] * 1000:.1f} ps against {figure['table'] * 1000:.1f} ps")
+
+
+class WaitTest(unittest.TestCase):
+    """DCVSLSUM_1's inner nodes reach their full level within about 2 ns of an edge at ss."""
+
+    STATE = {"A": 0, "A_N": 1, "B": 1, "B_N": 0, "C": 1, "C_N": 0}
+
+    def fall(self, simulation, wait):
+        arc = simulation.arc("B_to_S_N_positive_unate")
+        loads = {"S": 0.00017, "S_N": 0.00017}
+        figures = simulation.bench.history(simulation.session, "B", ("B_N",), self.STATE, 0.03762, loads, wait,
+                                           f"wait {wait}", [arc], 1 if wait else SETTLE_TRIES)
+        return figures["outputs"]["S_N"]["delay"]
+
+    def test_edge_within_a_nanosecond_is_slower(self):
+        # The reason for the characteriser's least wait.
+        simulation = Simulation("DCVSLSUM_1", "ss")
+        try:
+            rest, soon = self.fall(simulation, None), self.fall(simulation, 1.0)
+        finally:
+            simulation.close()
+        self.assertGreater(soon, 1.05 * rest)
+
+    def test_characteriser_waits_long_enough(self):
+        simulation = Simulation("DCVSLSUM_1", "ss")
+        try:
+            rest = self.fall(simulation, None)
+            arc = simulation.arc("B_to_S_N_positive_unate")
+            low = dict(self.STATE, B=0, B_N=1)
+            figures = simulation.bench.edges(simulation.session, "B", ("B_N",), low, 0.03762,
+                                             {"S": 0.00017, "S_N": 0.00017}, 0.1, "short wait", [arc])
+        finally:
+            simulation.close()
+        self.assertTrue(history.within(figures["down"]["outputs"]["S_N"]["delay"], rest))
 
 
 if __name__ == "__main__":

@@ -47,10 +47,21 @@ class JudgeTest(unittest.TestCase):
         self.assertEqual(study.slowest([slow, fast]), [slow])
 
     def test_just_past_the_bar_is_a_miss(self):
+        judged = [wait for wait in study.WAITS if wait >= study.JUDGED]
         _, misses = study.judge(pair(0.10501))
-        self.assertEqual([item["measured"] for item in misses], [0.10501] * len(study.WAITS))
+        self.assertEqual([item["measured"] for item in misses], [0.10501] * len(judged))
         _, misses = study.judge(pair(0.09499))
-        self.assertEqual(len(misses), len(study.WAITS))
+        self.assertEqual(len(misses), len(judged))
+
+    def test_short_wait_printed_not_judged(self):
+        rows = pair(0.1)
+        short = f"{min(study.WAITS):g}"
+        for item in rows:
+            if item["wait"] == short and item["figure"] == "cell_fall":
+                item["measured"] = 0.2
+        lines, misses = study.judge(rows)
+        self.assertEqual(misses, [])
+        self.assertTrue(any(f"wait {short} (not judged): worst +100.0 %" in line for line in lines), lines)
 
     def test_just_inside_the_bar_passes(self):
         lines, misses = study.judge(pair(0.10499))

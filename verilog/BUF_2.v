@@ -14,7 +14,7 @@ module BUF_2 (A, X);
     output X;
     assign X = A;
     specify
-        (A => X) = (0.1018, 0.1302);
+        (A => X) = (0.1018, 0.1303);
     endspecify
 endmodule
 `endcelldefine

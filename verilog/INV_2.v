@@ -14,7 +14,7 @@ module INV_2 (A, Y);
     output Y;
     assign Y = ~A;
     specify
-        (A => Y) = (0.0696, 0.0391);
+        (A => Y) = (0.0696, 0.0392);
     endspecify
 endmodule
 `endcelldefine

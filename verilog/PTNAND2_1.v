@@ -16,7 +16,7 @@ module PTNAND2_1 (A, B, Y);
     assign Y = ~(A & B);
     specify
         (A => Y) = (0.2090, 0.3311);
-        (B => Y) = (0.1413, 0.2699);
+        (B => Y) = (0.1412, 0.2699);
     endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ module TGSUM3_1 (A, B, C, X);
     assign X = ((A ^ B) ^ C);
     specify
         (A => X) = (0.3881, 0.3968);
-        (B => X) = (0.4493, 0.4190);
+        (B => X) = (0.4493, 0.4191);
         (C => X) = (0.2556, 0.2453);
     endspecify
 endmodule

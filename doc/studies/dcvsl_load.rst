@@ -3,7 +3,7 @@ DCVSL load sweep
 
 DCVSLSUM_1 (``doc/studies/dcvslsum.rst``) is the DCVSL sum gate of Problem
 Set 2 Solutions, Problem 6 (b) and (c), re-sized for SKY130. Its
-cross-coupled pfet loads MPL and MPLN, 0.42 um each, fight the nfet trees
+cross-coupled pfet loads MPL and MPLN, 0.42 um each, fight the pull-down trees
 whenever the gate switches, and Problem 6 (c) shows a gate whose loads are
 too wide to switch at all. This page gives the sweep that measures how far
 the loads may widen before the gate stops switching, and its figures.
@@ -80,27 +80,29 @@ in the step below it. The hand limits are those of the section below, from
      - 0.42
      - 2.079
      - 10
-     - 15.6
-     - 0.845
+     - 38.5
+     - 0.971
    * - ss, 1.60 V, 100 C
-     - 0.6841
+     - 0.6516
      - 0.42
-     - 1.629
-     - 5
-     - 8.7
-     - 0.733
+     - 1.551
+     - 4
+     - 16.0
+     - 0.802
    * - fs (slow n, fast p), 1.80 V, 25 C
-     - 0.6841
+     - 0.7183
      - 0.42
-     - 1.629
-     - 5
-     - 7.3
-     - 0.645
+     - 1.710
+     - 6
+     - 20.6
+     - 0.726
 
-The margin holds the row's 1.5 at every corner, with least room at ss and
-fs. Extraction moves the limits below those of the schematic, given next
-from one run per corner of ``python3 studies/dcvsl_load.py --corner CORNER
---schematic cells/DCVSLSUM_1/DCVSLSUM_1.cdl --hand``, each on one core.
+The margin holds the row's 1.5 at every corner, with least room at ss. The
+run times are those of the sign-off run, with other checks beside it on the
+machine. Extraction moves the limits below those of the schematic, given
+next from one run per corner of ``python3 studies/dcvsl_load.py --corner
+CORNER --schematic cells/DCVSLSUM_1/DCVSLSUM_1.cdl --hand``, the three side
+by side.
 
 .. list-table::
    :header-rows: 1
@@ -113,56 +115,59 @@ from one run per corner of ``python3 studies/dcvsl_load.py --corner CORNER
      - Hand limit, load linear (um)
      - Hand limit, load saturated (um)
    * - tt, 1.80 V, 25 C
-     - 0.9626
-     - 2.292
-     - 5
-     - 5.1
-     - 0.845
-     - 0.664
+     - 1.0108
+     - 2.407
+     - 6
+     - 10.0
+     - 0.971
+     - 0.764
    * - ss, 1.60 V, 100 C
-     - 0.7543
-     - 1.796
-     - 7
-     - 7.6
-     - 0.733
-     - 0.678
+     - 0.7920
+     - 1.886
+     - 8
+     - 9.4
+     - 0.802
+     - 0.743
    * - fs (slow n, fast p), 1.80 V, 25 C
-     - 0.7543
-     - 1.796
-     - 7
-     - 7.6
-     - 0.645
-     - 0.429
+     - 0.8316
+     - 1.980
+     - 9
+     - 14.5
+     - 0.726
+     - 0.483
 
 At the schematic's limit, in every corner, the windows that miss are the
 four that follow a change of A, two with S rising and two with S falling. At
-the extracted limit all four miss at tt, and at ss and fs only the first,
-after the change to A B C = 000.
+the extracted limit all four miss at tt, and at ss and fs the first three,
+after the changes to A B C = 000, 110 and 010.
 
 Hand calculation
 ----------------
 
-When S falls, q_n must fall from VDD through one path of three 0.54 um nfets
-in series, while MPLN, its gate on q still at ground, holds q_n up. The latch
+When S falls, q_n must fall from VDD through one path of the tree, A's
+three 0.54 um fingers and then one 0.47 um nfet of each transmission-gate
+level, while MPLN, its gate on q still at ground, holds q_n up. The latch
 turns once q_n reaches V = VDD - \|Vtp\|, where MPL starts to conduct and
-lifts q. We take the path as one nfet of a third of the width in its linear
-region, with its gate at VDD. At that node MPLN has only \|Vtp\| across it
+lifts q. We take the path as one nfet as strong as its nfets in series,
+W_n = 1 / (1/1.62 + 2/0.47) = 0.205 um, in its linear region with its gate at
+VDD, and leave out the levels' pfets, which pass a falling node poorly. At that node MPLN has only \|Vtp\| across it
 against an overdrive of VDD - \|Vtp\|, so the square law puts it in its
 linear region too. The widest load that the path still pulls down to V is::
 
-    W_load = (W_n / 3) k'n ((VDD - Vtn) V - V^2/2) / (k'p ((VDD - |Vtp|) |Vtp| - |Vtp|^2/2))
+    W_load = W_n k'n ((VDD - Vtn) V - V^2/2) / (k'p ((VDD - |Vtp|) |Vtp| - |Vtp|^2/2))
 
 With the load taken in saturation instead, the denominator is k'p (VDD -
 \|Vtp\|)^2 / 2. That rougher estimate, in the last column of the schematic
 table, lies further below the simulated limit at every corner. k' and Vt
 come from the restorer study's fit (``doc/studies/restorer.rst``, Restorer
-by hand), a DC sweep of a 0.54 um nfet and a load-width pfet at VDS = VDD/2
-fitted in the linear region. At 0.42 um these are the values that page
-gives.
+by hand), a DC sweep of a 0.47 um nfet and a load-width pfet at VDS = VDD/2
+fitted in the linear region.
 
 The reference's gate does not switch with loads of 2 um against nfets of
 0.5 um, both 0.25 um long, and its solution resizes the loads to about
-0.5 um. Its ratio of load to nfet width is set beside ours below.
+0.5 um. Its ratio of load to nfet width is set beside ours below, where
+our nfet width is that of a path of three equal nfets as strong as ours,
+3 W_n = 0.616 um.
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +177,13 @@ The reference's gate does not switch with loads of 2 um against nfets of
    * - Problem 6 (c), does not switch
      - 4.00
    * - DCVSLSUM_1 limit at tt, extracted
-     - 1.62
-   * - DCVSLSUM_1 limit at ss and fs, extracted
-     - 1.27
+     - 1.42
+   * - DCVSLSUM_1 limit at ss, extracted
+     - 1.06
+   * - DCVSLSUM_1 limit at fs, extracted
+     - 1.17
    * - DCVSLSUM_1 as shipped
-     - 0.78
+     - 0.68
 
 Checks of the study
 -------------------

@@ -333,20 +333,20 @@ load:
      - 16.42, 6.256
      - 2.625 miss
    * - Rise delay (ps)
-     - 514.3, 171.1
-     - 3.006 miss
-     - 1398, 291.2
-     - 4.801 miss
+     - 514.4, 171.1
+     - 3.007 miss
+     - 1398, 291.3
+     - 4.799 miss
    * - Fall delay (ps)
      - 314.5, 193.0
      - 1.630 miss
-     - 493.3, 302.2
-     - 1.632 miss
+     - 493.3, 302.5
+     - 1.631 miss
    * - Energy (fJ)
-     - 82.03, 36.57
-     - 2.243 miss
-     - 67.06, 28.75
-     - 2.332 miss
+     - 82.03, 36.71
+     - 2.234 miss
+     - 67.10, 29.32
+     - 2.289 miss
    * - Leakage (pW)
      - 8.808, 3.944
      - 2.233 miss

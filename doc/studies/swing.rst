@@ -22,8 +22,8 @@ to the port as the port's name with a trailing underscore, as FILL_1's
 these out. The generators label nodes with ``draw::net_label``, and the
 study finds exactly those: x and a_n in PTNAND2_1, a0_n, a1_n, s_n and m
 in TGMUX2_1, a_n, b_n, b_buf, m1, p, p_n, c_n, c_buf and m2 in TGSUM3_1,
-and q, q_n, x0 and y0 in DCVSLSUM_1, with that cell's x1 and y1 (Results), and a_n, b_n,
-bc, abc and abc_n in PTAND3_1. A cell with no labelled node contributes its outputs, and TAP
+and q, q_n, x0, x1, y0 and y1 in DCVSLSUM_1, and a_n, b_n, bc, abc and abc_n
+in PTAND3_1. A cell with no labelled node contributes its outputs, and TAP
 and FILL_1, which have neither, contribute no row.
 
 Each corner runs one ngspice session, with the corner's model section, its
@@ -32,7 +32,7 @@ transient options, as the characteriser sets them. Each cell runs one
 transient. Ideal sources apply every legal input vector in Gray order of
 the inputs, the first input the most significant, with 0.1 ns ramps, and
 hold each vector for 10 ns. The slowest 50 % delay of the library at 4 fF is
-PTAND3_1's rise at ss, 1.39 ns, so each node has had over seven times that
+DCVSLSUM_1's fall at ss, 1.53 ns, so each node has had over six times that
 to settle. Each output carries 4 fF. The print step and the largest time step
 are the characteriser's for that wait, 0.01 ns and 0.1 ns.
 
@@ -117,24 +117,24 @@ TGSUM3_1    p_n    inner   fs      0.0000       0.00   1.8000       100.00  full
 TGSUM3_1    X      output  tt      0.0000       0.00   1.8000       100.00  full
 TGSUM3_1    X      output  ss      0.0000       0.00   1.6000       100.00  full
 TGSUM3_1    X      output  fs      0.0000       0.00   1.8000       100.00  full
-DCVSLSUM_1  q      inner   tt      0.0000       0.00   1.7998       99.99   full
-DCVSLSUM_1  q      inner   ss      0.0000       0.00   1.5996       99.98   full
-DCVSLSUM_1  q      inner   fs      0.0000       0.00   1.7998       99.99   full
-DCVSLSUM_1  q_n    inner   tt      0.0000       0.00   1.7998       99.99   full
-DCVSLSUM_1  q_n    inner   ss      0.0000       0.00   1.5996       99.98   full
-DCVSLSUM_1  q_n    inner   fs      0.0000       0.00   1.7998       99.99   full
-DCVSLSUM_1  x0     inner   tt      0.0000       0.00   1.1011       61.17   reduced
-DCVSLSUM_1  x0     inner   ss      0.0000       0.00   0.9268       57.93   reduced
-DCVSLSUM_1  x0     inner   fs      0.0000       0.00   1.0135       56.31   reduced
-DCVSLSUM_1  x1     inner   tt      0.0000       0.00   1.1087       61.59   reduced
-DCVSLSUM_1  x1     inner   ss      0.0000       0.00   0.9355       58.47   reduced
-DCVSLSUM_1  x1     inner   fs      0.0000       0.00   1.0219       56.77   reduced
-DCVSLSUM_1  y0     inner   tt      0.0000       0.00   1.1333       62.96   reduced
-DCVSLSUM_1  y0     inner   ss      0.0000       0.00   0.9544       59.65   reduced
-DCVSLSUM_1  y0     inner   fs      0.0000       0.00   1.0478       58.21   reduced
-DCVSLSUM_1  y1     inner   tt      0.0000       0.00   1.1388       63.27   reduced
-DCVSLSUM_1  y1     inner   ss      0.0000       0.00   0.9609       60.06   reduced
-DCVSLSUM_1  y1     inner   fs      0.0000       0.00   1.0534       58.52   reduced
+DCVSLSUM_1  q      inner   tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  q      inner   ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  q      inner   fs      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  q_n    inner   tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  q_n    inner   ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  q_n    inner   fs      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  x0     inner   tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  x0     inner   ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  x0     inner   fs      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  x1     inner   tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  x1     inner   ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  x1     inner   fs      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  y0     inner   tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  y0     inner   ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  y0     inner   fs      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  y1     inner   tt      0.0000       0.00   1.8000       100.00  full
+DCVSLSUM_1  y1     inner   ss      0.0000       0.00   1.6000       100.00  full
+DCVSLSUM_1  y1     inner   fs      0.0000       0.00   1.8000       100.00  full
 DCVSLSUM_1  S      output  tt      0.0000       0.00   1.8000       100.00  full
 DCVSLSUM_1  S      output  ss      0.0000       0.00   1.6000       100.00  full
 DCVSLSUM_1  S      output  fs      0.0000       0.00   1.8000       100.00  full
@@ -178,14 +178,10 @@ PTAND3_1    X      output  fs      0.0000       0.00   1.8000       100.00  full
 
 PTNAND2_1's restorer lifts x to VDD and PTAND3_1's lifts abc, the
 transmission gates of TGMUX2_1 and TGSUM3_1 pass both levels onto m, m1 and
-m2, and PTAND3_1's first-stage transmission gate passes both onto bc. In DCVSLSUM_1 the loads
-pull q and q_n to VDD, while the tree's inner nodes x0, x1, y0 and y1 are
-charged through nfets only and stop a threshold short of VDD, 56 % to 63 %
-of it. They are the only reduced swings of the library. Each of them drives
-a diffusion of the tree and no gate, so no stage conducts in both devices
-because of it. x1 and y1 carry no label in the layout, and the study finds
-them because ``signoff extract`` names them after the schematic. Each corner
-took 8.6 to 9.0 s of wall time.
+m2, and PTAND3_1's first-stage transmission gate passes both onto bc. In
+DCVSLSUM_1 the loads pull q and q_n to VDD, and the transmission gates of
+its tree pass that level onto x0, x1, y0 and y1. No node of the library has
+a reduced swing. Each corner took 4.4 to 5.5 s of wall time.
 
 Hand calculation
 ----------------

@@ -35,7 +35,7 @@ sign-off runs DRC and LVS on its GDS.
 | PTNAND2_1 | Y = !(A & B), an nfet pass network with a level restorer (`doc/studies/restorer.rst`) | 8 | 8.7584 |
 | TGMUX2_1 | X = S ? A1 : A0, inner inverters on every input, two transmission gates and a static output stage (`doc/studies/pass_driver.rst`) | 11 | 12.0428 |
 | TGSUM3_1 | X = A ^ B ^ C, two transmission-gate multiplexers in series with a restored P = A ^ B between them (`doc/studies/tgsum3.rst`) | 22 | 24.0856 |
-| DCVSLSUM_1 | S = A ^ B ^ C and S_N = !S from dual-rail inputs A, A_N, B, B_N, C and C_N, an nfet tree for each rail, the two sharing their inner nodes, cross-coupled pfet loads and an output inverter on each side (`doc/studies/dcvslsum.rst`) | 24 | 26.2752 |
+| DCVSLSUM_1 | S = A ^ B ^ C and S_N = !S from dual-rail inputs A, A_N, B, B_N, C and C_N, a pull-down tree for each rail, the two sharing their inner nodes and their B and C levels transmission gates, cross-coupled pfet loads and an output inverter on each side (`doc/studies/dcvslsum.rst`) | 30 | 32.844 |
 | INV_2 | Y = !A, INV_1's devices in two fingers (`doc/studies/drives.rst`) | 3 | 3.2844 |
 | BUF_2 | X = A, INV_1's pair driving two fingers of it (`doc/studies/drives.rst`) | 4 | 4.3792 |
 | CONB | HI = 1 and LO = 0 through a pfet and an nfet, each gated by the other's output, a tie cell (`doc/studies/drives.rst`) | 4 | 4.3792 |
