@@ -301,9 +301,13 @@ into the pfet's drain junction.
 
 PTNAND2_1's output falls slowly. Through MPASS a rising x reaches only VDD
 less an nfet threshold, about 1.0 V at ss, so MNY conducts weakly until Y
-has fallen far enough to turn the restorer on. At ss its fall delay is 15
-times INV_1's and its largest load 6.6 fF. B's capacitance is that of its
-worst state, with MPASS conducting and x behind it.
+has fallen far enough to turn the restorer on. Because x then sits close to
+the switching level of the output inverter, this edge slows most at low
+supply, at low temperature and with a slow nfet, and it is very sensitive
+to local mismatch, which no Liberty file includes. PTAND3_1's abc behaves
+in the same way. At ss PTNAND2_1's fall delay is 15 times INV_1's and its
+largest load 6.6 fF. B's capacitance is that of its worst state, with MPASS
+conducting and x behind it.
 
 Each corner took 279 to 287 s of wall time and 270 to 277 s of CPU time in
 the build of this tree on an 8-core machine, with the three corners side by

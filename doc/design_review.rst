@@ -450,3 +450,9 @@ hd's gave W1. E1 to E3 and M2 are covered by the power accounting of
        at a939826).
      - Transmission-gate B and C levels, and a 5 ns least wait.
      - ``tests/test_history.py``
+   * - H5
+     - medium
+     - The documents named each Liberty corner but no range, and at 1.6 V the
+       cells are slower at 25 C than the ss file says.
+     - README and ``doc/characterisation.rst`` say where the corners hold.
+     - none, words only

@@ -20,6 +20,12 @@ cells in ngspice and writes the Liberty files and Verilog models.
 | Verilog | `verilog/CELL.v`, with `specify` delays from the tt Liberty | `python3 -m char verilog tt` |
 | Datasheets | `build/datasheets/CELL.pdf`, one page for each cell with pins (`doc/datasheets.rst`) | `make datasheets` |
 
+Each Liberty file holds at its own supply and temperature, and the library
+claims no range between them. At 1.6 V the cells are slower at 25 C than at
+100 C, so the ss file does not bound a block that runs cooler at 1.6 V.
+PTNAND2_1 and PTAND3_1 are slower there by far more than the other cells,
+and with a slow nfet and a fast pfet at 1.6 V DCVSLSUM_1 is too.
+
 The LEF, Liberty and Verilog views are generated and committed, and sign-off
 checks that each equals the one just built. The datasheets are built from the
 committed views and are not committed. The block flow (`block/flow.tcl`,
