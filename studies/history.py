@@ -109,8 +109,7 @@ def work(task):
             edge = "down" if state[pin] else "up"
             for wait in (None,) + WAITS:
                 where = f"{cell_name} {pin} {edge} from {levels(state)} slew {slew:g} load {load:g} wait {wait}"
-                tries = SETTLE_TRIES
-                figures = bench.history(session, pin, partners, state, slew, loads, wait, where, arcs, tries)
+                figures = bench.history(session, pin, partners, state, slew, loads, wait, where, arcs, SETTLE_TRIES)
                 for arc in arcs:
                     output = figures["outputs"][arc.output]
                     for key, name in zip(history.edge_keys(arc, edge), ("delay", "transition")):
