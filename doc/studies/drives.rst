@@ -71,27 +71,27 @@ at an input slew of 0.1 ns and a load of 16 fF.
      - INV_2
      - BUF_2
    * - Rise delay, tt (ps)
-     - 198.5
-     - 118.4
-     - 153.3
+     - 198.6
+     - 118.5
+     - 153.4
    * - Fall delay, tt (ps)
      - 95.7
      - 61.8
      - 152.8
    * - Rise transition, tt (ps)
-     - 387.1
+     - 387.4
      - 199.0
-     - 201.9
+     - 202.0
    * - Fall transition, tt (ps)
      - 152.8
-     - 82.8
+     - 82.7
      - 96.8
    * - Rise delay, ss (ps)
-     - 272.2
-     - 158.9
-     - 219.2
+     - 272.4
+     - 159.1
+     - 219.3
    * - Fall delay, ss (ps)
-     - 138.2
+     - 138.3
      - 86.3
      - 219.3
    * - Input capacitance, tt (fF)

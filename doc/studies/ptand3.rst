@@ -304,13 +304,13 @@ rise with A high and C held high by INV_1, through the transmission gate.
      - C driven by INV_1, input falling: OpenSTA, ngspice
    * - tt
      - B rising: 514.5 ps, 556.0 ps, 7.46 %
-     - 579.8 ps, 577.7 ps
+     - 578.2 ps, 577.7 ps
    * - ss
      - B rising: 1392.5 ps, 1454.0 ps, 4.23 %
-     - 1476.0 ps, 1477.9 ps
+     - 1476.1 ps, 1477.9 ps
    * - fs
      - B rising: 1317.5 ps, 1357.9 ps, 2.98 %
-     - 1357.7 ps, 1363.3 ps
+     - 1357.8 ps, 1363.3 ps
 
 Comparison with and3_1
 ----------------------

@@ -157,6 +157,6 @@ rails at tt, ss and fs.
 TGSUM3_1 has six timing arcs of two side states each, and each state
 takes its own 7 by 7 grid. In ``make -j8`` of this tree on an 8-core
 machine, with the three corners and the two sessions of the hd comparison
-side by side, it took 93.8 s at tt, 91.4 s at ss and 100.1 s at fs. The
-corners took 278.3, 272.7 and 292.3 s of wall time in all, and 273.4, 267.5
-and 287.0 s of CPU time.
+side by side, it took 99.8 s at tt, 101.4 s at ss and 93.6 s at fs. The
+corners took 286.5, 285.5 and 278.9 s of wall time in all, and 276.7, 274.7
+and 269.7 s of CPU time.
