@@ -89,7 +89,8 @@ def point(session, bench, library, arc, state, slew, load, wait, where):
         raise HistoryError(f"{where}: the edge moves no input")
     edge = "down" if state[arc.pin] else "up"
     loads = {output: load for output in bench.cell.outputs()}
-    figures = bench.history(session, arc.pin, arc.partners, state, slew, loads, wait, where, [arc])["outputs"][arc.output]
+    timed = bench.history(session, arc.pin, arc.partners, state, slew, loads, wait, where, [arc])
+    figures = timed["outputs"][arc.output]
     delay_key, transition_key = edge_keys(arc, edge)
     return [{"figure": key, "measured": figures[name],
              "table": table(library, bench.cell.name, arc, key).lookup(slew, load)}

@@ -476,7 +476,8 @@ def main(argv=None):
                   f" against {limit:.4f} um simulated")
             uniform = len(TREE_PATH) * path_width()
             print(f"* limit over the nfet width of an equally strong path of {len(TREE_PATH)} equal nfets"
-                  f" ({uniform:.3f} um) {limit / uniform:.2f}, the reference's case {REFERENCE_LOAD / REFERENCE_NFET:.2f}")
+                  f" ({uniform:.3f} um) {limit / uniform:.2f},"
+                  f" the reference's case {REFERENCE_LOAD / REFERENCE_NFET:.2f}")
         print(f"* spec row {ROW}: margin at least {bound:g}")
         print(f"limit_um = {limit:.4f}")
         print(f"shipped_um = {shipped:.4f}")

@@ -66,6 +66,13 @@ class NetlistTest(unittest.TestCase):
         self.assertEqual([[device.name for device in fingers] for fingers in loads], [["MPL"], ["MPLN"]])
         self.assertIn("XMA1 x1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1404 pd=1.6", "\n".join(cell.lines))
 
+    def test_hand_path_is_the_schematic_s(self):
+        # The hand calculation's path widths are typed once more in the study.
+        widths = {device.name: device.values["w"] for device in netlist(SCHEMATIC).devices}
+        path = (sum(widths[name] for name in ("MA1", "MA2", "MA3")), widths["MB1"], widths["MC1"])
+        for typed, drawn in zip(dcvsl_load.TREE_PATH, path):
+            self.assertAlmostEqual(typed, drawn)
+
     def test_no_cross_coupled_pair(self):
         with self.assertRaisesRegex(dcvsl_load.StudyError, "holds 0 cross-coupled pairs"):
             dcvsl_load.find_loads(netlist("tests/cases/DCVSLSUM_1_no_pair.spice").devices)
